@@ -1,0 +1,38 @@
+# courail build and sign-off
+
+LEAVES := bias_tree input_n input_p summing_stage class_ab output_stage level_shifter mode_switches
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN_BENCHES := follow step_normal supply_current loop
+
+.PHONY: all netlist test clean
+
+all: netlist
+	@for bench in $(MAIN_BENCHES); do \
+	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
+	done
+
+netlist: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, and parallel starts need the memory undo
+build/netlist/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	  -o build/netlist -N $*.spice $<
+	@test -s $@
+
+test: netlist
+	@start=$$(date +%s); status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== bench measurement tests"; \
+	python3 -m pytest -q tests || status=1; \
+	echo "wall time $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+clean:
+	rm -rf build spec

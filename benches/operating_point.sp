@@ -1,0 +1,118 @@
+* courail operating point: cascode headroom and output quiescent current
+.include cells/courail.spice
+
+.csparam vddc = {vdd}
+
+* supplies
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vrefsup refsup 0 {vdd}
+
+* input, shared by the three copies
+vin in 0 {vdd/2}
+rin in inp 50
+
+* normal mode
+iref0 refsup iref0 10u
+xdut vdd 0 inp out0 out0 iref0 vdd_logic n0 p0 m0 ibias0 courail
+rn0 n0 0 1k
+rp0 p0 0 1k
+rm0 m0 0 1k
+* the load returns to the input, so both output currents are quiescent
+rl0 out0 inp 10k
+cl0 out0 0 20p
+
+* PMOS-only mode
+iref1 refsup iref1 10u
+xpmos vdd 0 inp out1 out1 iref1 vdd_logic n1 p1 m1 ibias1 courail
+rn1 n1 vdd_logic 1k
+rp1 p1 0 1k
+rm1 m1 0 1k
+rl1 out1 inp 10k
+cl1 out1 0 20p
+
+* NMOS-only mode
+iref2 refsup iref2 10u
+xnmos vdd 0 inp out2 out2 iref2 vdd_logic n2 p2 m2 ibias2 courail
+rn2 n2 0 1k
+rp2 p2 vdd_logic 1k
+rm2 m2 0 1k
+rl2 out2 inp 10k
+cl2 out2 0 20p
+
+.control
+save all
++ @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
++ @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
++ @m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xpmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xnmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xnmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
+
+* mid-supply
+let vmid = vddc / 2
+alter vin dc = vmid
+op
+let marg_p_mid = @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let marg_n_mid = @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ip_mid = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
+let in_mid = abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])
+let iq_mid = (ip_mid + in_mid) / 2
+set iq_mid = "$&iq_mid"
+set ip_mid = "$&ip_mid"
+set in_mid = "$&in_mid"
+set marg_p_mid = "$&marg_p_mid"
+set marg_n_mid = "$&marg_n_mid"
+
+* vdd - 0.5 V
+let vhigh = vddc - 0.5
+alter vin dc = vhigh
+op
+let marg_p_high = @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
+let marg_n_high = @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let ip_high = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
+let in_high = abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])
+set ip_high = "$&ip_high"
+set in_high = "$&in_high"
+set marg_p_high = "$&marg_p_high"
+set marg_n_high = "$&marg_n_high"
+
+* quiescent current over the input range and in the test modes
+let vtop = vddc - 0.2
+dc vin 0.2 $&vtop 0.05
+let iq0 = (abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
+let iq1 = (abs(@m.xpmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xpmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
+let iq2 = (abs(@m.xnmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xnmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
+let dev0 = 100 * abs(iq0 - $iq_mid) / $iq_mid
+meas dc dev_normal max dev0
+* each test mode where its pair works: PMOS-only at 1.5 V, NMOS-only at 3.5 V
+meas dc iq_pmos_only find iq1 at=1.5
+meas dc iq_nmos_only find iq2 at=3.5
+let dev_pmos = 100 * abs(iq_pmos_only - $iq_mid) / $iq_mid
+let dev_nmos = 100 * abs(iq_nmos_only - $iq_mid) / $iq_mid
+let dev_test = dev_pmos
+if dev_nmos > dev_pmos
+  let dev_test = dev_nmos
+end
+
+let cas_p = 1000 * $marg_p_mid
+if $marg_p_high < $marg_p_mid
+  let cas_p = 1000 * $marg_p_high
+end
+let cas_n = 1000 * $marg_n_mid
+if $marg_n_high < $marg_n_mid
+  let cas_n = 1000 * $marg_n_high
+end
+let ip_mid_ua = 1e6 * $ip_mid
+let in_mid_ua = 1e6 * $in_mid
+let ip_high_ua = 1e6 * $ip_high
+let in_high_ua = 1e6 * $in_high
+echo "cascode_p_margin_mv = $&cas_p"
+echo "cascode_n_margin_mv = $&cas_n"
+echo "iout_p_mid_ua = $&ip_mid_ua"
+echo "iout_n_mid_ua = $&in_mid_ua"
+echo "iout_p_high_ua = $&ip_high_ua"
+echo "iout_n_high_ua = $&in_high_ua"
+echo "iq_deviation_pct = $&dev_normal"
+echo "iq_test_mode_deviation_pct = $&dev_test"
+.endc
+.end

@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -400 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -370 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=gate_p}
+C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=gate_n}
+C {devices/opin.sym} 1320 -400 0 0 {name=p5 lab=out}
+C {devices/iopin.sym} 1320 -370 0 0 {name=p6 lab=fold_top_b}
+C {devices/iopin.sym} 1320 -340 0 0 {name=p7 lab=fold_bot_b}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=MOp L=0.5 W=400 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -180 2 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=gate_p}
+C {devices/lab_pin.sym} 20 -120 2 0 {name=l3 lab=out}
+C {devices/lab_pin.sym} 20 -150 2 0 {name=l4 lab=vdd}
+T {about 190 uA quiescent, wide
+for swing} 150 -175 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MOn L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 120 2 0 {name=l5 lab=out}
+C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=gate_n}
+C {devices/lab_pin.sym} 20 180 2 0 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 20 150 2 0 {name=l8 lab=vss}
+T {about 190 uA quiescent} 150 125 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -120 0 0 {name=CCp model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -150 0 0 {name=l9 lab=fold_top_b}
+C {devices/lab_pin.sym} 460 -90 0 0 {name=l10 lab=out}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 120 0 0 {name=CCn model=cap_mim_m3_1 W=30 L=30 MF=3 spiceprefix=X}
+C {devices/lab_pin.sym} 460 90 0 0 {name=l11 lab=fold_bot_b}
+C {devices/lab_pin.sym} 460 150 0 0 {name=l12 lab=out}
+T {5.4 pF each, cascode Miller
+compensation} 610 -25 0 0 0.25 0.25 {}
+C {devices/capa.sym} 880 0 0 0 {name=Cw_out m=1 value=30f}
+C {devices/lab_pin.sym} 880 -30 0 0 {name=l13 lab=out}
+C {devices/lab_pin.sym} 880 30 0 0 {name=l14 lab=vss}
+T {estimated wire load} 970 -8 0 0 0.25 0.25 {}

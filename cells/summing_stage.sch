@@ -1,0 +1,118 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -300 -700 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -300 -670 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -300 -640 0 0 {name=p3 lab=vbp}
+C {devices/ipin.sym} -300 -610 0 0 {name=p4 lab=vbp_cas}
+C {devices/ipin.sym} -300 -580 0 0 {name=p5 lab=vbn_cas}
+C {devices/iopin.sym} -300 -550 0 0 {name=p6 lab=fold_top_a}
+C {devices/iopin.sym} -300 -520 0 0 {name=p7 lab=fold_top_b}
+C {devices/iopin.sym} -300 -490 0 0 {name=p8 lab=fold_bot_a}
+C {devices/iopin.sym} -300 -460 0 0 {name=p9 lab=fold_bot_b}
+C {devices/iopin.sym} 2640 -700 0 0 {name=p10 lab=float_top}
+C {devices/iopin.sym} 2640 -670 0 0 {name=p11 lab=float_bot}
+C {devices/opin.sym} 2640 -640 0 0 {name=p12 lab=gate_p}
+C {devices/opin.sym} 2640 -610 0 0 {name=p13 lab=gate_n}
+C {sky130_fd_pr/res_high_po.sym} 20 -500 2 1 {name=Rd3a W=2 L=15.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -530 2 0 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} 20 -470 2 0 {name=l2 lab=st_a}
+C {devices/lab_pin.sym} 0 -500 0 0 {name=l3 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -350 0 0 {name=M3a L=1 W=210 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -380 2 0 {name=l4 lab=st_a}
+C {devices/lab_pin.sym} -20 -350 0 0 {name=l5 lab=vbp}
+C {devices/lab_pin.sym} 20 -320 2 0 {name=l6 lab=fold_top_a}
+C {devices/lab_pin.sym} 20 -350 2 0 {name=l7 lab=vdd}
+C {sky130_fd_pr/res_high_po.sym} 460 -500 2 1 {name=Rd3b W=2 L=15.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 -530 2 0 {name=l8 lab=vdd}
+C {devices/lab_pin.sym} 460 -470 2 0 {name=l9 lab=st_b}
+C {devices/lab_pin.sym} 440 -500 0 0 {name=l10 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -350 0 0 {name=M3b L=1 W=210 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 460 -380 2 0 {name=l11 lab=st_b}
+C {devices/lab_pin.sym} 420 -350 0 0 {name=l12 lab=vbp}
+C {devices/lab_pin.sym} 460 -320 2 0 {name=l13 lab=fold_top_b}
+C {devices/lab_pin.sym} 460 -350 2 0 {name=l14 lab=vdd}
+T {0.19 V at 70 uA, degenerates
+the top sources for noise} 590 -525 0 0 0.25 0.25 {}
+T {70 uA, 50 for the pair and 20
+for the branch} 590 -375 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -150 0 0 {name=M5a L=0.5 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 900 -180 2 0 {name=l15 lab=fold_top_a}
+C {devices/lab_pin.sym} 860 -150 0 0 {name=l16 lab=vbp_cas}
+C {devices/lab_pin.sym} 900 -120 2 0 {name=l17 lab=float_top}
+C {devices/lab_pin.sym} 900 -150 2 0 {name=l18 lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -150 0 0 {name=M5b L=0.5 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 -180 2 0 {name=l19 lab=fold_top_b}
+C {devices/lab_pin.sym} 1300 -150 0 0 {name=l20 lab=vbp_cas}
+C {devices/lab_pin.sym} 1340 -120 2 0 {name=l21 lab=gate_p}
+C {devices/lab_pin.sym} 1340 -150 2 0 {name=l22 lab=vdd}
+T {P cascodes, 20 uA branch} 1470 -175 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 900 120 2 0 {name=l23 lab=float_bot}
+C {devices/lab_pin.sym} 860 150 0 0 {name=l24 lab=vbn_cas}
+C {devices/lab_pin.sym} 900 180 2 0 {name=l25 lab=fold_bot_a}
+C {devices/lab_pin.sym} 900 150 2 0 {name=l26 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 150 0 0 {name=M6b L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 1340 120 2 0 {name=l27 lab=gate_n}
+C {devices/lab_pin.sym} 1300 150 0 0 {name=l28 lab=vbn_cas}
+C {devices/lab_pin.sym} 1340 180 2 0 {name=l29 lab=fold_bot_b}
+C {devices/lab_pin.sym} 1340 150 2 0 {name=l30 lab=vss}
+T {N cascodes, gate_n can fall to
+0.5 V} 1470 125 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=M4a L=2 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 20 320 2 0 {name=l31 lab=fold_bot_a}
+C {devices/lab_pin.sym} -20 350 0 0 {name=l32 lab=float_bot}
+C {devices/lab_pin.sym} 20 380 2 0 {name=l33 lab=sb_a}
+C {devices/lab_pin.sym} 20 350 2 0 {name=l34 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 20 500 2 1 {name=Rd4a W=2 L=11.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 470 2 0 {name=l35 lab=sb_a}
+C {devices/lab_pin.sym} 20 530 2 0 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 0 500 0 0 {name=l37 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 350 0 0 {name=M4b L=2 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 460 320 2 0 {name=l38 lab=fold_bot_b}
+C {devices/lab_pin.sym} 420 350 0 0 {name=l39 lab=float_bot}
+C {devices/lab_pin.sym} 460 380 2 0 {name=l40 lab=sb_b}
+C {devices/lab_pin.sym} 460 350 2 0 {name=l41 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 460 500 2 1 {name=Rd4b W=2 L=11.8 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 460 470 2 0 {name=l42 lab=sb_b}
+C {devices/lab_pin.sym} 460 530 2 0 {name=l43 lab=vss}
+C {devices/lab_pin.sym} 440 500 0 0 {name=l44 lab=vss}
+T {bottom mirror, 400 um2 for
+flicker and matching} 590 325 0 0 0.25 0.25 {}
+T {0.15 V at 70 uA, within the
+0.45 V folding headroom} 590 475 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 -400 0 0 {name=Cw_fold_top_a m=1 value=20f}
+C {devices/lab_pin.sym} 1860 -430 0 0 {name=l45 lab=fold_top_a}
+C {devices/lab_pin.sym} 1860 -370 0 0 {name=l46 lab=vss}
+T {estimated wire load} 1950 -408 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 -300 0 0 {name=Cw_fold_top_b m=1 value=20f}
+C {devices/lab_pin.sym} 1860 -330 0 0 {name=l47 lab=fold_top_b}
+C {devices/lab_pin.sym} 1860 -270 0 0 {name=l48 lab=vss}
+T {estimated wire load} 1950 -308 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 -200 0 0 {name=Cw_fold_bot_a m=1 value=20f}
+C {devices/lab_pin.sym} 1860 -230 0 0 {name=l49 lab=fold_bot_a}
+C {devices/lab_pin.sym} 1860 -170 0 0 {name=l50 lab=vss}
+T {estimated wire load} 1950 -208 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 -100 0 0 {name=Cw_fold_bot_b m=1 value=20f}
+C {devices/lab_pin.sym} 1860 -130 0 0 {name=l51 lab=fold_bot_b}
+C {devices/lab_pin.sym} 1860 -70 0 0 {name=l52 lab=vss}
+T {estimated wire load} 1950 -108 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 0 0 0 {name=Cw_float_top m=1 value=20f}
+C {devices/lab_pin.sym} 1860 -30 0 0 {name=l53 lab=float_top}
+C {devices/lab_pin.sym} 1860 30 0 0 {name=l54 lab=vss}
+T {estimated wire load} 1950 -8 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 100 0 0 {name=Cw_float_bot m=1 value=20f}
+C {devices/lab_pin.sym} 1860 70 0 0 {name=l55 lab=float_bot}
+C {devices/lab_pin.sym} 1860 130 0 0 {name=l56 lab=vss}
+T {estimated wire load} 1950 92 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 200 0 0 {name=Cw_gate_p m=1 value=20f}
+C {devices/lab_pin.sym} 1860 170 0 0 {name=l57 lab=gate_p}
+C {devices/lab_pin.sym} 1860 230 0 0 {name=l58 lab=vss}
+T {estimated wire load} 1950 192 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 300 0 0 {name=Cw_gate_n m=1 value=20f}
+C {devices/lab_pin.sym} 1860 270 0 0 {name=l59 lab=gate_n}
+C {devices/lab_pin.sym} 1860 330 0 0 {name=l60 lab=vss}
+T {estimated wire load} 1950 292 0 0 0.25 0.25 {}

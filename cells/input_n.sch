@@ -10,28 +10,27 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=itail_n}
 C {devices/opin.sym} 2200 -400 0 0 {name=p5 lab=fold_top_a}
 C {devices/opin.sym} 2200 -370 0 0 {name=p6 lab=fold_top_b}
-C {sky130_fd_pr/res_high_po.sym} 20 -100 2 1 {name=Rst W=1 L=78 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 -100 2 1 {name=Rst W=1 L=200 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -130 2 0 {name=l1 lab=itail_n}
 C {devices/lab_pin.sym} 20 -70 2 0 {name=l2 lab=tgate}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=l3 lab=vss}
-T {25 kOhm lifts the steering
-gate 0.25 V above the tail
-gate} 150 -125 0 0 0.25 0.25 {}
+T {60 kOhm lifts the steering
+gate 0.6 V above the tail gate} 150 -125 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MT0 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l4 lab=tgate}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l5 lab=tgate}
 C {devices/lab_pin.sym} 20 230 2 0 {name=l6 lab=vss}
 C {devices/lab_pin.sym} 20 200 2 0 {name=l7 lab=vss}
 T {local tail diode, 10 uA} 150 175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 -150 0 0 {name=MDa L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 -150 0 0 {name=MDa L=4 W=200 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -180 2 0 {name=l8 lab=fold_top_a}
 C {devices/lab_pin.sym} 420 -150 0 0 {name=l9 lab=itail_n}
-C {devices/lab_pin.sym} 460 -120 2 0 {name=l10 lab=sa}
+C {devices/lab_pin.sym} 460 -120 2 0 {name=l10 lab=da}
 C {devices/lab_pin.sym} 460 -150 2 0 {name=l11 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=MDb L=1 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=MDb L=4 W=200 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -30 2 0 {name=l12 lab=fold_top_b}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l13 lab=itail_n}
-C {devices/lab_pin.sym} 460 30 2 0 {name=l14 lab=sb}
+C {devices/lab_pin.sym} 460 30 2 0 {name=l14 lab=db}
 C {devices/lab_pin.sym} 460 0 2 0 {name=l15 lab=vss}
 T {steer the tail into the
 folding nodes when the pair
@@ -44,18 +43,18 @@ C {devices/lab_pin.sym} 420 300 0 0 {name=l17 lab=tgate}
 C {devices/lab_pin.sym} 460 330 2 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 460 300 2 0 {name=l19 lab=vss}
 T {tail 100 uA, ratio 10} 590 275 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -150 0 0 {name=M1a L=1 W=250 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -150 0 0 {name=M1a L=2 W=600 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -180 2 0 {name=l20 lab=fold_top_a}
 C {devices/lab_pin.sym} 860 -150 0 0 {name=l21 lab=inn}
 C {devices/lab_pin.sym} 900 -120 2 0 {name=l22 lab=sa}
 C {devices/lab_pin.sym} 900 -150 2 0 {name=l23 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 0 0 0 {name=M1b L=1 W=250 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 0 0 0 {name=M1b L=2 W=600 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 2 0 {name=l24 lab=fold_top_b}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l25 lab=inp}
 C {devices/lab_pin.sym} 900 30 2 0 {name=l26 lab=sb}
 C {devices/lab_pin.sym} 900 0 2 0 {name=l27 lab=vss}
-T {gm near 0.9 mS at 50 uA, 250
-um2 for flicker} 1030 -100 0 0 0.25 0.25 {}
+T {W/L 300 for gm near 1 mS at 50
+uA, 1200 um2 for flicker} 1030 -100 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 100 2 1 {name=Rsa W=2 L=11.4 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 70 2 0 {name=l28 lab=sa}
 C {devices/lab_pin.sym} 1340 130 2 0 {name=l29 lab=tail}
@@ -65,15 +64,34 @@ C {devices/lab_pin.sym} 1340 190 2 0 {name=l31 lab=sb}
 C {devices/lab_pin.sym} 1340 250 2 0 {name=l32 lab=tail}
 C {devices/lab_pin.sym} 1320 220 0 0 {name=l33 lab=vss}
 T {2 kOhm degeneration sets Gm} 1470 135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 360 2 1 {name=Rda W=2 L=42 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1340 330 2 0 {name=l34 lab=da}
+C {devices/lab_pin.sym} 1340 390 2 0 {name=l35 lab=tail}
+C {devices/lab_pin.sym} 1320 360 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 1340 480 2 1 {name=Rdb W=2 L=42 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1340 450 2 0 {name=l37 lab=db}
+C {devices/lab_pin.sym} 1340 510 2 0 {name=l38 lab=tail}
+C {devices/lab_pin.sym} 1320 480 0 0 {name=l39 lab=vss}
+T {7 kOhm degenerates the
+steering pair, so its noise
+reaches the input divided by 3} 1470 395 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1860 -100 0 0 {name=Cw_sa m=1 value=10f}
-C {devices/lab_pin.sym} 1860 -130 0 0 {name=l34 lab=sa}
-C {devices/lab_pin.sym} 1860 -70 0 0 {name=l35 lab=vss}
+C {devices/lab_pin.sym} 1860 -130 0 0 {name=l40 lab=sa}
+C {devices/lab_pin.sym} 1860 -70 0 0 {name=l41 lab=vss}
 T {estimated wire load} 1950 -108 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1860 0 0 0 {name=Cw_sb m=1 value=10f}
-C {devices/lab_pin.sym} 1860 -30 0 0 {name=l36 lab=sb}
-C {devices/lab_pin.sym} 1860 30 0 0 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1860 -30 0 0 {name=l42 lab=sb}
+C {devices/lab_pin.sym} 1860 30 0 0 {name=l43 lab=vss}
 T {estimated wire load} 1950 -8 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1860 100 0 0 {name=Cw_tail m=1 value=10f}
-C {devices/lab_pin.sym} 1860 70 0 0 {name=l38 lab=tail}
-C {devices/lab_pin.sym} 1860 130 0 0 {name=l39 lab=vss}
+C {devices/lab_pin.sym} 1860 70 0 0 {name=l44 lab=tail}
+C {devices/lab_pin.sym} 1860 130 0 0 {name=l45 lab=vss}
 T {estimated wire load} 1950 92 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 200 0 0 {name=Cw_da m=1 value=10f}
+C {devices/lab_pin.sym} 1860 170 0 0 {name=l46 lab=da}
+C {devices/lab_pin.sym} 1860 230 0 0 {name=l47 lab=vss}
+T {estimated wire load} 1950 192 0 0 0.25 0.25 {}
+C {devices/capa.sym} 1860 300 0 0 {name=Cw_db m=1 value=10f}
+C {devices/lab_pin.sym} 1860 270 0 0 {name=l48 lab=db}
+C {devices/lab_pin.sym} 1860 330 0 0 {name=l49 lab=vss}
+T {estimated wire load} 1950 292 0 0 0.25 0.25 {}

@@ -31,18 +31,19 @@ C {devices/lab_pin.sym} 460 -30 2 0 {name=l12 lab=tail}
 C {devices/lab_pin.sym} 460 30 2 0 {name=l13 lab=sb}
 C {devices/lab_pin.sym} 440 0 0 0 {name=l14 lab=vdd}
 T {2 kOhm degeneration sets Gm} 590 -85 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 150 0 0 {name=M2a L=1 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 150 0 0 {name=M2a L=2 W=600 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l15 lab=sa}
 C {devices/lab_pin.sym} 860 150 0 0 {name=l16 lab=inn}
 C {devices/lab_pin.sym} 900 180 2 0 {name=l17 lab=fold_bot_a}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l18 lab=sa}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 300 0 0 {name=M2b L=1 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 300 0 0 {name=M2b L=2 W=600 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 270 2 0 {name=l19 lab=sb}
 C {devices/lab_pin.sym} 860 300 0 0 {name=l20 lab=inp}
 C {devices/lab_pin.sym} 900 330 2 0 {name=l21 lab=fold_bot_b}
 C {devices/lab_pin.sym} 900 300 2 0 {name=l22 lab=sb}
 T {own n-well tied to own source,
-no body effect} 1030 200 0 0 0.25 0.25 {}
+no body effect, 1200 um2 for
+flicker} 1030 200 0 0 0.25 0.25 {}
 C {devices/capa.sym} 1420 -100 0 0 {name=Cw_sa m=1 value=10f}
 C {devices/lab_pin.sym} 1420 -130 0 0 {name=l23 lab=sa}
 C {devices/lab_pin.sym} 1420 -70 0 0 {name=l24 lab=vdd}

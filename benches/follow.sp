@@ -1,0 +1,41 @@
+courail tracking of a rail-to-rail input ramp
+.include cells/courail.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vref_supply ref_supply 0 {vdd}
+
+* reference current, clamped in case the iref pin is open
+iref ref_supply iref 10u
+dref_clamp iref ref_supply clamp
+
+* Is is held fixed over temperature, because with n this small it would grow by decades at 125 C
+.model clamp d(n=0.05 xti=0 eg=0)
+
+* test-mode inputs low, monitor output pulled up
+rn_off n_off 0 1k
+rp_off p_off 0 1k
+rbias_monitor bias_monitor 0 1k
+rbias_out ibias_out ref_supply 100k
+
+* 0 V to vdd in 100 us and back, after 10 us at 0 V
+vin in_source 0 pwl(0 0 10u 0 110u {vdd} 210u 0 215u 0)
+rin in_source inp 50
+
+xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out courail
+
+* ADC input
+vmid mid 0 {vdd/2}
+cload out mid 20p
+rload out mid 10k
+
+.control
+save v(out) v(inp) v(vdd)
+tran 50n 215u 0 50n
+
+let inside = v(inp) ge 0.2 & v(inp) le v(vdd) - 0.2
+let error_mv = vecmax(abs(v(out) - v(inp))*inside)*1000
+echo "error_mv = $&error_mv"
+.endc
+.end

@@ -1,0 +1,77 @@
+courail loop gain, broken at the output
+.include cells/courail.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vref_supply ref_supply 0 {vdd}
+
+* reference current, clamped in case the iref pin is open
+iref ref_supply iref 10u
+dref_clamp iref ref_supply clamp
+
+* Is is held fixed over temperature, because with n this small it would grow by decades at 125 C
+.model clamp d(n=0.05 xti=0 eg=0)
+
+* test-mode inputs low, monitor output pulled up
+rn_off n_off 0 1k
+rp_off p_off 0 1k
+rbias_monitor bias_monitor 0 1k
+rbias_out ibias_out ref_supply 100k
+
+* input at 0.5 V, mid-supply or vdd - 0.5 V
+vin in_source 0 {vdd/2 + input_side*(vdd/2 - 0.5)}
+rin in_source inp 50
+
+* loop break: closed at DC, opened and driven for AC
+xdut vdd 0 inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out courail
+lbreak out inn 1e6
+cinject inn inject 1
+vinject inject 0 dc 0 ac 1
+
+* ADC input
+vmid mid 0 {vdd/2}
+cload out mid 20p
+rload out mid 10k
+
+.control
+save v(out) v(inn)
+ac dec 50 1 1g
+
+* T = -out/inn, so a stable buffer starts near 0 degrees
+let loop_gain = -v(out)/v(inn)
+let gain_db = db(loop_gain)
+let phase_deg = cph(loop_gain)*180/pi
+let points = length(gain_db)
+
+* first fall through 0 dB gives the UGBW, worst margin over every fall
+let ugbw = 0
+let margin = 1000
+let k = 0
+while k < points - 1
+  if gain_db[k] >= 0 & gain_db[k+1] < 0
+    let share = gain_db[k]/(gain_db[k] - gain_db[k+1])
+    let crossing = frequency[k]*(frequency[k+1]/frequency[k])^share
+    let crossing_phase = phase_deg[k] + share*(phase_deg[k+1] - phase_deg[k])
+    if ugbw = 0
+      let ugbw = crossing
+    end
+    if 180 + crossing_phase < margin
+      let margin = 180 + crossing_phase
+    end
+  end
+  let k = k + 1
+end
+
+* no crossing, or positive feedback at low frequency, fails both rows
+if ugbw = 0 | abs(phase_deg[0]) > 90
+  let ugbw = 0
+  let margin = 0
+end
+
+let ugbw_mhz = real(ugbw)/1e6
+let phase_margin_deg = real(margin)
+echo "ugbw_mhz = $&ugbw_mhz"
+echo "phase_margin_deg = $&phase_margin_deg"
+.endc
+.end

@@ -1,0 +1,70 @@
+courail 1 V step settling, NMOS-only mode, 3 V to 4 V
+.include cells/courail.spice
+
+* supplies
+vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vref_supply ref_supply 0 {vdd}
+
+* reference current, clamped in case the iref pin is open
+iref ref_supply iref 10u
+dref_clamp iref ref_supply clamp
+
+* Is is held fixed over temperature, because with n this small it would grow by decades at 125 C
+.model clamp d(n=0.05 xti=0 eg=0)
+
+* NMOS pair alone, p_off high, monitor output pulled up
+rn_off n_off 0 1k
+rp_off p_off vdd_logic 1k
+rbias_monitor bias_monitor 0 1k
+rbias_out ibias_out ref_supply 100k
+
+* rising edge at 20 us, falling at 30 us, 10 ns each
+vin in_source 0 pwl(0 3 20u 3 20.01u 4 30u 4 30.01u 3 40u 3)
+rin in_source inp 50
+
+xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out courail
+
+* ADC input
+vmid mid 0 {vdd/2}
+cload out mid 20p
+rload out mid 10k
+
+.control
+save v(out) v(inp)
+tran 5n 40u 0 10n
+linearize v(out) v(inp)
+
+* final values from the last microsecond before the next edge
+let rise_late = time ge 29u & time lt 30u
+let fall_late = time ge 39u
+let rise_final = mean(v(out)*rise_late)/mean(rise_late)
+let fall_final = mean(v(out)*fall_late)/mean(fall_late)
+let rise_input = mean(v(inp)*rise_late)/mean(rise_late)
+let fall_input = mean(v(inp)*fall_late)/mean(fall_late)
+
+* last exit from 1 mV, timed from each edge's midpoint
+let rise_window = time ge 20.005u & time lt 30u
+let fall_window = time ge 30.005u
+let rise_out = rise_window & (abs(v(out) - rise_final) gt 1m)
+let fall_out = fall_window & (abs(v(out) - fall_final) gt 1m)
+let settle_rise_us = (vecmax(time*rise_out) - 20.005u)*1e6
+let settle_fall_us = (vecmax(time*fall_out) - 30.005u)*1e6
+
+* An output that never reached its input has no settling point, so it takes the whole hold time.
+if abs(rise_final - rise_input) > 20m | settle_rise_us < 0
+  let settle_rise_us = 10
+end
+if abs(fall_final - fall_input) > 20m | settle_fall_us < 0
+  let settle_fall_us = 10
+end
+
+let settle_us = settle_rise_us
+if settle_fall_us > settle_rise_us
+  let settle_us = settle_fall_us
+end
+echo "settle_rise_us = $&settle_rise_us"
+echo "settle_fall_us = $&settle_fall_us"
+echo "settle_us = $&settle_us"
+.endc
+.end

@@ -53,6 +53,7 @@ while k < points - 1
     let share = gain_db[k]/(gain_db[k] - gain_db[k+1])
     let crossing = frequency[k]*(frequency[k+1]/frequency[k])^share
     let crossing_phase = phase_deg[k] + share*(phase_deg[k+1] - phase_deg[k])
+    let crossing_phase = crossing_phase - 360*floor(crossing_phase/360) - 360
     if ugbw = 0
       let ugbw = crossing
     end
@@ -63,8 +64,10 @@ while k < points - 1
   let k = k + 1
 end
 
-* no crossing, or positive feedback at low frequency, fails both rows
-if ugbw = 0 | abs(phase_deg[0]) > 90
+* The crossing phase is wrapped into (-360, 0], so a wrong-sign loop (-270) still fails while a
+* loop whose open-loop gain has a low-frequency right-half-plane pole (phase from -180 up to -90,
+* stable once closed) is judged at its crossing like any other.
+if ugbw = 0
   let ugbw = 0
   let margin = 0
 end

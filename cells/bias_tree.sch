@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1340 -330 2 0 {name=l24 lab=vdd}
 C {devices/lab_pin.sym} 1300 -300 0 0 {name=l25 lab=vpm}
 C {devices/lab_pin.sym} 1340 -270 2 0 {name=l26 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 -300 2 0 {name=l27 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 180 0 0 {name=MNc L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 180 0 0 {name=MNc L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 150 2 0 {name=l28 lab=vbn_cas}
 C {devices/lab_pin.sym} 1300 180 0 0 {name=l29 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 210 2 0 {name=l30 lab=nc_s}

@@ -50,12 +50,12 @@ C {devices/lab_pin.sym} 1300 -150 0 0 {name=l20 lab=vbp_cas}
 C {devices/lab_pin.sym} 1340 -120 2 0 {name=l21 lab=gate_p}
 C {devices/lab_pin.sym} 1340 -150 2 0 {name=l22 lab=vdd}
 T {P cascodes, 20 uA branch} 1470 -175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l23 lab=float_bot}
 C {devices/lab_pin.sym} 860 150 0 0 {name=l24 lab=vbn_cas}
 C {devices/lab_pin.sym} 900 180 2 0 {name=l25 lab=fold_bot_a}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 150 0 0 {name=M6b L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 150 0 0 {name=M6b L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 120 2 0 {name=l27 lab=gate_n}
 C {devices/lab_pin.sym} 1300 150 0 0 {name=l28 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 180 2 0 {name=l29 lab=fold_bot_b}

@@ -1,0 +1,192 @@
+* courail stand-in for the bench tests: behavioural buffer with known figures, and probe devices at the real paths
+
+* probe devices
+* The PMOS probe holds an n-type level-1 element on purpose. It then reports vds, vdsat and id positive, as the
+* kit's BSIM4 PMOS does, whereas a p-type level-1 element reports a negative vdsat.
+.subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
+msky130_fd_pr__nfet_g5v0d10v5 d g s b probe_mos l=1u w=10u
+.ends sky130_fd_pr__nfet_g5v0d10v5
+
+.subckt sky130_fd_pr__pfet_g5v0d10v5 d g s b
+msky130_fd_pr__pfet_g5v0d10v5 d g s b probe_mos l=1u w=10u
+.ends sky130_fd_pr__pfet_g5v0d10v5
+
+.model probe_mos nmos level=1 vto=0.8 kp=100u lambda=0
+
+* input pair tails
+.subckt probe_tail_n gate_drive vss
+egate gate vss gate_drive vss 1
+vdrain drain vss 2.5
+xmt drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5
+.ends probe_tail_n
+
+.subckt probe_tail_p gate_drive vss
+egate gate vss gate_drive vss 1
+vdrain drain vss 2.5
+xmt drain gate vss vss sky130_fd_pr__pfet_g5v0d10v5
+.ends probe_tail_p
+
+* output-branch cascodes
+.subckt probe_summing gate_drive drain_p_drive drain_n_drive vss
+egate gate vss gate_drive vss 1
+edrain_p drain_p vss drain_p_drive vss 1
+edrain_n drain_n vss drain_n_drive vss 1
+xm5b drain_p gate vss vss sky130_fd_pr__pfet_g5v0d10v5
+xm6b drain_n gate vss vss sky130_fd_pr__nfet_g5v0d10v5
+.ends probe_summing
+
+* output devices
+.subckt probe_output gate_p_drive gate_n_drive vss
+egate_p gate_p vss gate_p_drive vss 1
+egate_n gate_n vss gate_n_drive vss 1
+vdrain drain vss 2.5
+xmop drain gate_p vss vss sky130_fd_pr__pfet_g5v0d10v5
+xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
+.ends probe_output
+
+.subckt courail vdd vss inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out
+
+* amplifier
+.param dut_polarity=1
+.param dut_gm_rise=1m
+.param dut_gm_fall=1m
+.param dut_cint=20p
+.param dut_gain=1e6
+.param dut_pole2=1e12
+.param dut_bump=0
+.param dut_bump_freq=20Meg
+.param dut_bump_q=2
+.param dut_vos_n=0
+.param dut_vos_p=0
+.param dut_pair_n_min=1.3
+.param dut_pair_p_headroom=1.3
+.param dut_gap_low=10m
+.param dut_gap_high=10m
+.param dut_rout=1m
+
+* input noise: white from a series resistor, and a low-frequency part from a resistor behind a pole
+.param dut_rnoise=10k
+.param dut_rlow=1
+.param dut_low_corner=100
+
+* start-up
+.param dut_start_delay=1u
+.param dut_vdd_min=3
+.param dut_iref_min=5u
+.param dut_needs_logic=0
+
+* supplies and the monitor pin
+.param dut_idd=300u
+.param dut_ilogic=0
+.param dut_imon=10u
+.param dut_leak_low=0
+.param dut_leak_absent=0
+
+* probed operating point
+.param dut_tail=100u
+.param dut_off_share_n=0
+.param dut_off_share_p=0
+.param dut_tail_change_n=0
+.param dut_tail_change_p=0
+.param dut_iq=200u
+.param dut_iq_slope_p=0
+.param dut_iq_slope_n=0
+.param dut_iq_curve=0
+.param dut_iq_change_pmos_only=0
+.param dut_iq_change_nmos_only=0
+.param dut_margin_p_mid=300m
+.param dut_margin_p_high=300m
+.param dut_margin_n_mid=300m
+.param dut_margin_n_high=300m
+
+* test interface
+blogic logic_ok vss v = 1/(1 + exp(-(v(vdd_logic,vss) - 1)/0.02))
+bn_dis n_dis vss v = v(logic_ok,vss)/(1 + exp(-(v(n_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bp_dis p_dis vss v = v(logic_ok,vss)/(1 + exp(-(v(p_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bmon_on mon_on vss v = v(logic_ok,vss)/(1 + exp(-(v(bias_monitor,vss) - v(vdd_logic,vss)/2)/0.02))
+
+* reference current
+riref iref iref_sense 100k noisy=0
+viref iref_sense vss 0
+
+* Start-up waits for vdd, the reference current and, if asked, vdd_logic. The RC reaches half way
+* dut_start_delay after the last of them.
+bsupply_ok supply_ok vss v = 1/(1 + exp(-(v(vdd,vss) - dut_vdd_min)/0.01))
+biref_ok iref_ok vss v = 1/(1 + exp(-(i(viref) - dut_iref_min)/0.05u))
+bready ready vss v = v(supply_ok,vss)*v(iref_ok,vss)*(1 - dut_needs_logic + dut_needs_logic*v(logic_ok,vss))
+rstart ready enable {dut_start_delay/(1n*0.693147)} noisy=0
+cstart enable vss 1n
+bon on vss v = 1/(1 + exp(-(v(enable,vss) - 0.5)/0.0001))
+
+* input noise
+rnoise inp inp_noisy {dut_rnoise}
+rlow low vss {dut_rlow}
+clow low vss {1/(6.283185307*dut_rlow*dut_low_corner)}
+eadd inp_sum inp_noisy low vss 1
+
+* pairs share the common-mode range, and a test mode removes one
+bweight_n weight_n vss v = (1 - v(n_dis,vss))/(1 + exp(-(v(inp,vss) - dut_pair_n_min)/0.05))
+bweight_p weight_p vss v = (1 - v(p_dis,vss))/(1 + exp(-(v(vdd,vss) - dut_pair_p_headroom - v(inp,vss))/0.05))
+berror error vss v = dut_polarity*(v(weight_n,vss)*(v(inp_sum,inn) + dut_vos_n)
++ + v(weight_p,vss)*(v(inp_sum,inn) + dut_vos_p))/max(v(weight_n,vss) + v(weight_p,vss), 1)
+
+* integrator, its gm set apart for rising and falling error
+bgm vss x i = v(on,vss)*(v(error,vss) > 0 ? dut_gm_rise : dut_gm_fall)*v(error,vss)
+rint x vss {dut_gain/dut_gm_rise} noisy=0
+cint x vss {dut_cint}
+boff x vss i = (1 - v(on,vss))*1m*v(x,vss)
+dclamp_high x vdd clamp
+dclamp_low vss x clamp
+.model clamp d(is=1e-14 n=1)
+
+* second pole
+epole pole_drive vss x vss 1
+rpole pole_drive y 1k noisy=0
+cpole y vss {1/(6.283185307*1k*dut_pole2)}
+
+* gain bump: series RLC band-pass, peak gain 1 at dut_bump_freq
+ebump bump_drive vss y vss 1
+lbump bump_drive bump_l {1k*dut_bump_q/(6.283185307*dut_bump_freq)}
+cbump bump_l bump {1/(1k*dut_bump_q*6.283185307*dut_bump_freq)}
+rbump bump vss 1k noisy=0
+
+* output, clipped short of each rail
+bout out_drive vss v = min(max(v(y,vss) + dut_bump*v(bump,vss), v(vss) + dut_gap_low), v(vdd,vss) - dut_gap_high)
+rout out_drive out {dut_rout} noisy=0
+
+* supply currents
+iidd vdd vss {dut_idd}
+ilogic vdd_logic vss {dut_ilogic}
+
+* monitor pin sinks dut_imon when asserted
+bmonitor ibias_out vss i = (v(mon_on,vss)*dut_imon + (1 - v(mon_on,vss))*(v(logic_ok,vss)*dut_leak_low
++ + (1 - v(logic_ok,vss))*dut_leak_absent))*tanh(max(v(ibias_out,vss), 0)/0.1)
+* The benches may leave the pin open, and 1 TOhm keeps its node defined at 1.5 pA.
+rmonitor_floor ibias_out vss 1T noisy=0
+
+* Probe gates are set so that a level-1 device with beta = 1 mA/V2 and vto = 0.8 V carries the wanted current.
+btail_n tail_n_gate vss v = 0.8 + sqrt(2000*max(dut_tail*(v(n_dis,vss)*dut_off_share_n
++ + (1 - v(n_dis,vss))*(1 + v(p_dis,vss)*dut_tail_change_n)), 1e-18))
+btail_p tail_p_gate vss v = 0.8 + sqrt(2000*max(dut_tail*(v(p_dis,vss)*dut_off_share_p
++ + (1 - v(p_dis,vss))*(1 + v(n_dis,vss)*dut_tail_change_p)), 1e-18))
+xin_n tail_n_gate vss probe_tail_n
+xin_p tail_p_gate vss probe_tail_p
+
+* cascodes at 0.3 V overdrive, margin interpolated between mid-supply and vdd - 0.5 V
+bcas_gate cas_gate vss v = 1.1
+bcas_p cas_p_drain vss v = 0.3 + dut_margin_p_mid + (dut_margin_p_high - dut_margin_p_mid)
++ *(v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
+bcas_n cas_n_drain vss v = 0.3 + dut_margin_n_mid + (dut_margin_n_high - dut_margin_n_mid)
++ *(v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
+xsum cas_gate cas_p_drain cas_n_drain vss probe_summing
+
+* output quiescent currents over the input range and in the test modes
+bshift shift vss v = v(inp,vss) - v(vdd,vss)/2
+bmode_scale mode_scale vss v = 1 + v(n_dis,vss)*dut_iq_change_pmos_only + v(p_dis,vss)*dut_iq_change_nmos_only
+bout_p out_p_gate vss v = 0.8 + sqrt(2000*max(dut_iq*v(mode_scale,vss)
++ *(1 + dut_iq_slope_p*v(shift,vss) + dut_iq_curve*v(shift,vss)^2), 1e-18))
+bout_n out_n_gate vss v = 0.8 + sqrt(2000*max(dut_iq*v(mode_scale,vss)
++ *(1 + dut_iq_slope_n*v(shift,vss) + dut_iq_curve*v(shift,vss)^2), 1e-18))
+xout out_p_gate out_n_gate vss probe_output
+
+.ends courail

@@ -66,22 +66,14 @@ meas tran err_pmos_only max err1 from=35u to=40u
 meas tran err_nmos_only max err2 from=35u to=40u
 
 * disabled tail as a share of normal, working tail change, worst of both modes
+* max() leaves the figure unset when either mode's device is missing, where an if would quietly keep the other.
 let off_n = 100 * tail_n_pmos_only / tail_n_normal
 let off_p = 100 * tail_p_nmos_only / tail_p_normal
-let off_worst = off_n
-if off_p > off_n
-  let off_worst = off_p
-end
+let off_worst = max(off_n, off_p)
 let keep_p = 100 * abs(tail_p_pmos_only - tail_p_normal) / tail_p_normal
 let keep_n = 100 * abs(tail_n_nmos_only - tail_n_normal) / tail_n_normal
-let keep_worst = keep_p
-if keep_n > keep_p
-  let keep_worst = keep_n
-end
-let err_worst = 1000 * err_pmos_only
-if err_nmos_only > err_pmos_only
-  let err_worst = 1000 * err_nmos_only
-end
+let keep_worst = max(keep_p, keep_n)
+let err_worst = 1000 * max(err_pmos_only, err_nmos_only)
 echo "disabled_tail_pct = $&off_worst"
 echo "working_tail_change_pct = $&keep_worst"
 echo "mode_error_mv = $&err_worst"

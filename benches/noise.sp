@@ -31,13 +31,20 @@ cload out mid 20p
 rload out mid 10k noisy=0
 
 .control
+* closed-loop gain at both ends of the band
+ac dec 1 10 10k
+let follows = vecmin(abs(v(out))) gt 0.5 & vecmax(abs(v(out))) lt 2
+
 noise v(out) vin dec 1 10 10k
 
+* A buffer that does not follow its input has no input-referred noise, so it prints no figure.
 let points = length(noise1.inoise_spectrum)
 let noise_10hz_nv = noise1.inoise_spectrum[0]*1e9
 let noise_10khz_nv = noise1.inoise_spectrum[points - 1]*1e9
-echo "noise_10khz_nv = $&noise_10khz_nv"
-echo "noise_10hz_nv = $&noise_10hz_nv"
+if ac1.follows
+  echo "noise_10khz_nv = $&noise_10khz_nv"
+  echo "noise_10hz_nv = $&noise_10hz_nv"
+end
 
 * largest contributors at 10 kHz, for inspection only
 noise v(out) vin dec 1 10k 10k 1

@@ -38,6 +38,11 @@ linearize v(out) v(inp)
 
 let late = time ge 18u
 let offset_mv = mean((v(out) - v(inp))*late)/mean(late)*1000
-echo "offset_mv = $&offset_mv"
+
+* An output more than 100 mV off prints no figure. The row is a sigma over samples, and an output stuck at the
+* same wrong level in every sample would pass it.
+if abs(offset_mv) < 100
+  echo "offset_mv = $&offset_mv"
+end
 .endc
 .end

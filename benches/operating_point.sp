@@ -8,9 +8,9 @@ vdd vdd 0 {vdd}
 vlogic vdd_logic 0 {vdd_logic}
 vrefsup refsup 0 {vdd}
 
-* input, shared by the three copies
-vin in 0 {vdd/2}
-rin in inp 50
+* Input shared by the three copies, with no source resistance. A test-mode copy cannot follow near its dead rail,
+* and its load current through a resistance would move the input of the other two.
+vin inp 0 {vdd/2}
 
 * normal mode
 iref0 refsup iref0 10u

@@ -1,5 +1,6 @@
 """Measurements of the bench decks, run on stand-in circuits whose figures are known."""
 
+import cmath
 import math
 import os
 import re
@@ -38,10 +39,18 @@ def stand_in(name, **values):
     return text
 
 
+def courail(**values):
+    return stand_in("courail", **values)
+
+
+def level_shifter(**values):
+    return stand_in("level_shifter", **values)
+
+
 def without_line(text, start):
-    """The text less the one line that starts with the given words, for a stand-in with a part missing."""
-    text, count = re.subn(rf"(?m)^{re.escape(start)}\b.*\n", "", text)
-    assert count == 1, f"no line starts with {start}"
+    """The text less the one card that starts with the given word, for a stand-in with a part missing."""
+    text, count = re.subn(rf"(?m)^{re.escape(start)}\b.*\n(?:\+.*\n)*", "", text)
+    assert count == 1, f"no card starts with {start}"
     return text
 
 
@@ -81,6 +90,7 @@ def run_bench(folder, bench, cell, vdd=5.0, vdd_logic=1.8, input_side=None,
     assert re.search(rf"(?m)^{re.escape(card)}\s*$", deck), f"{bench} no longer includes {include}"
     deck = re.sub(rf"(?m)^{re.escape(card)}\s*$", lambda _: cell, deck)
 
+    folder.mkdir(parents=True, exist_ok=True)
     title, body = deck.split("\n", 1)
     settings = [f".param vdd={vdd} vdd_logic={vdd_logic}", ".temp 27"]
     if input_side is not None:
@@ -88,7 +98,7 @@ def run_bench(folder, bench, cell, vdd=5.0, vdd_logic=1.8, input_side=None,
     (folder / "bench.sp").write_text("\n".join([title, *settings, body]))
     (folder / ".spiceinit").write_text(SPICEINIT)
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
     done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment, capture_output=True,
                           text=True, timeout=120)
     (folder / "bench.log").write_text(done.stdout + done.stderr)
@@ -102,7 +112,7 @@ def limits(figure):
         path = ROOT / "signoff" / name
         if path.exists():
             rows += tomllib.loads(path.read_text()).get("spec", [])
-    rows = [row for row in rows if row.get("figure") == figure and not row.get("stretch")]
+    rows = [row for row in rows if row.get("figure") == figure]
     assert rows, f"no row judges {figure}"
     lows = [row["min"] for row in rows if "min" in row]
     highs = [row["max"] for row in rows if "max" in row]
@@ -114,3 +124,501 @@ def fails_row(figure, value):
     if math.isnan(value):
         return True
     return (low is not None and value < low) or (high is not None and value > high)
+
+
+# every bench
+
+FIGURES = {
+    "bias_monitor": ["ibias_on_ua", "ibias_off_na"],
+    "dc_sweep": ["error_span_mv"],
+    "follow": ["error_mv"],
+    "level_shifter": ["rise_delay_ns", "fall_delay_ns", "out_rest_v", "out_low_v", "outb_low_v"],
+    "loop": ["ugbw_mhz", "phase_margin_deg"],
+    "mode_check": ["disabled_tail_pct", "working_tail_change_pct", "mode_error_mv"],
+    "noise": ["noise_10khz_nv", "noise_10hz_nv"],
+    "offset_n": ["offset_mv"],
+    "offset_p": ["offset_mv"],
+    "operating_point": ["cascode_p_margin_mv", "cascode_n_margin_mv", "iout_p_mid_ua", "iout_n_mid_ua",
+                        "iout_p_high_ua", "iout_n_high_ua", "iq_deviation_pct", "iq_test_mode_deviation_pct"],
+    "startup": ["settle_us"],
+    "step_n_only": ["settle_us"],
+    "step_normal": ["settle_us"],
+    "step_p_only": ["settle_us"],
+    "supply_current": ["idd_ua"],
+    "swing": ["rail_gap_mv"],
+}
+
+
+def test_every_bench_is_covered():
+    """Each deck under benches/ has a place in these tests."""
+    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(FIGURES)
+
+
+@pytest.mark.parametrize("bench", sorted(FIGURES))
+def test_missing_cell_stops_the_bench(tmp_path, bench):
+    """With no cell to include, ngspice exits non-zero and prints none of the bench's figures."""
+    include = "build/netlist/level_shifter.spice" if bench == "level_shifter" else "cells/courail.spice"
+    run = run_bench(tmp_path, bench, "* no cell", input_side=0, include=include)
+    assert run.returncode != 0
+    for name in FIGURES[bench]:
+        assert run.figures(name) == [], name
+
+
+# supply_current
+
+def test_supply_current_reads_the_vdd_pin_alone(tmp_path):
+    """A cell drawing 350 uA from vdd and 40 uA from vdd_logic reads 350 uA, as a positive number."""
+    run = run_bench(tmp_path, "supply_current", courail(dut_idd="350u", dut_ilogic="40u"))
+    assert run.figure("idd_ua") == pytest.approx(350, abs=0.5)
+
+
+# dc_sweep
+
+def test_dc_sweep_span_of_a_finite_gain(tmp_path):
+    """A gain of 1000 leaves out - in = -in/1001, so 0.2 V to 4.8 V spans 4.6 V/1001."""
+    run = run_bench(tmp_path, "dc_sweep", courail(dut_gain=1000))
+    assert run.figure("error_span_mv") == pytest.approx(4600 / 1001, abs=0.02)
+
+
+@pytest.mark.parametrize("low_pair, high_pair", [("0", "2.5m"), ("2.5m", "0")])
+def test_dc_sweep_span_either_way(tmp_path, low_pair, high_pair):
+    """The PMOS pair's offset at the bottom and the NMOS pair's at the top span 2.5 mV, whichever end is higher."""
+    run = run_bench(tmp_path, "dc_sweep", courail(dut_vos_p=low_pair, dut_vos_n=high_pair))
+    assert run.figure("error_span_mv") == pytest.approx(2.5, abs=0.02)
+
+
+def test_dc_sweep_output_missing(tmp_path):
+    """With the output open the load holds out at mid-supply, and the span fails its row."""
+    run = run_bench(tmp_path, "dc_sweep", courail(dut_rout="1T"))
+    span = run.figure("error_span_mv")
+    assert span == pytest.approx(4600, abs=1)
+    assert fails_row("dc_sweep.error_span_mv", span)
+
+
+# follow
+
+# 0 V to 5 V in 100 us, against a closed-loop time constant of 20 pF / 1 mS
+RAMP_LAG_MV = 5 / 100e-6 * 20e-9 * 1000
+
+
+@pytest.mark.parametrize("low_pair, high_pair", [("-1m", "3m"), ("-3m", "1m")])
+def test_follow_worst_end(tmp_path, low_pair, high_pair):
+    """The larger pair offset, at either end, plus the lag behind the ramp, is the tracking error."""
+    run = run_bench(tmp_path, "follow", courail(dut_vos_p=low_pair, dut_vos_n=high_pair))
+    assert run.figure("error_mv") == pytest.approx(3 + RAMP_LAG_MV, abs=0.1)
+
+
+def test_follow_ignores_the_ends_outside_the_window(tmp_path):
+    """An output clipped 150 mV from each rail stays out of the 0.2 V to vdd - 0.2 V window."""
+    run = run_bench(tmp_path, "follow", courail(dut_gap_low="150m", dut_gap_high="150m"))
+    assert run.figure("error_mv") == pytest.approx(RAMP_LAG_MV, abs=0.1)
+
+
+def test_follow_sees_a_clip_inside_the_window(tmp_path):
+    """An output clipped 300 mV below vdd is 100 mV short at the window's top edge."""
+    run = run_bench(tmp_path, "follow", courail(dut_gap_high="300m"))
+    assert run.figure("error_mv") == pytest.approx(100, abs=3)
+
+
+def test_follow_output_missing(tmp_path):
+    """With the output open the tracking error is about half the supply, and fails its row."""
+    run = run_bench(tmp_path, "follow", courail(dut_rout="1T"))
+    error = run.figure("error_mv")
+    assert error > 2000
+    assert fails_row("follow.error_mv", error)
+
+
+# offset_n, offset_p
+
+@pytest.mark.parametrize("nmos, pmos", [("1.7m", "-0.6m"), ("-0.6m", "1.7m")])
+def test_offset_of_each_pair(tmp_path, nmos, pmos):
+    """Each offset deck reads its own pair's offset, with its sign, in mV."""
+    cell = courail(dut_vos_n=nmos, dut_vos_p=pmos)
+    assert run_bench(tmp_path / "n", "offset_n", cell).figure("offset_mv") == pytest.approx(
+        float(nmos[:-1]), abs=0.01)
+    assert run_bench(tmp_path / "p", "offset_p", cell).figure("offset_mv") == pytest.approx(
+        float(pmos[:-1]), abs=0.01)
+
+
+@pytest.mark.parametrize("bench", ["offset_n", "offset_p"])
+def test_offset_output_missing(tmp_path, bench):
+    """An open output prints no offset. Its row is a sigma over samples, which the same wrong value in every
+    sample would pass."""
+    run = run_bench(tmp_path, bench, courail(dut_rout="1T"))
+    assert run.figures("offset_mv") == []
+
+
+# swing
+
+@pytest.mark.parametrize("low, high", [(30, 12), (12, 41)])
+def test_swing_worst_rail(tmp_path, low, high):
+    """The larger of the two rail gaps is printed, whichever rail it is at."""
+    run = run_bench(tmp_path, "swing", courail(dut_gap_low=f"{low}m", dut_gap_high=f"{high}m"))
+    assert run.figure("rail_gap_mv") == pytest.approx(max(low, high), abs=0.1)
+
+
+def test_swing_output_missing(tmp_path):
+    """With the output open both outputs sit at mid-supply, 2.5 V from each rail."""
+    run = run_bench(tmp_path, "swing", courail(dut_rout="1T"))
+    gap = run.figure("rail_gap_mv")
+    assert gap == pytest.approx(2500, abs=1)
+    assert fails_row("swing.rail_gap_mv", gap)
+
+
+# step_normal, step_n_only, step_p_only
+
+def settle_after_ramp(tau, ramp=10e-9, step=1.0, band=1e-3):
+    """Seconds from a ramp's midpoint until a first-order lag of time constant tau stays within the band."""
+    lag = step * tau / ramp * (math.exp(ramp / tau) - 1)
+    return tau * math.log(lag / band) - ramp / 2
+
+
+STEP_BENCHES = ["step_normal", "step_n_only", "step_p_only"]
+
+
+@pytest.mark.parametrize("bench", STEP_BENCHES)
+@pytest.mark.parametrize("rise_tau, fall_tau", [(80e-9, 30e-9), (30e-9, 80e-9)])
+def test_step_settle_each_edge(tmp_path, bench, rise_tau, fall_tau):
+    """Each edge settles as a first-order lag to 1 mV, and settle_us is the slower edge."""
+    cell = courail(dut_cint="20p", dut_gm_rise=20e-12 / rise_tau, dut_gm_fall=20e-12 / fall_tau)
+    run = run_bench(tmp_path, bench, cell)
+    rise, fall = settle_after_ramp(rise_tau) * 1e6, settle_after_ramp(fall_tau) * 1e6
+    assert run.figure("settle_rise_us") == pytest.approx(rise, abs=0.01)
+    assert run.figure("settle_fall_us") == pytest.approx(fall, abs=0.01)
+    assert run.figure("settle_us") == pytest.approx(max(rise, fall), abs=0.01)
+
+
+@pytest.mark.parametrize("bench", STEP_BENCHES)
+def test_step_output_missing(tmp_path, bench):
+    """An output that never reaches its input takes the whole 10 us hold time, which fails its row."""
+    run = run_bench(tmp_path, bench, courail(dut_rout="1T"))
+    assert run.figure("settle_us") == 10
+    assert fails_row(f"{bench}.settle_us", 10)
+
+
+# loop
+
+def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, bump=0.0, bump_freq=20e6, bump_q=2.0):
+    """The stand-in's open-loop gain: integrator with finite gain, second pole, band-pass bump."""
+    s = 2j * math.pi * frequency
+    w0 = 2 * math.pi * bump_freq
+    band_pass = (s / (bump_q * w0)) / (1 + s / (bump_q * w0) + (s / w0) ** 2)
+    return gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) * (1 + bump * band_pass)
+
+
+def falling_crossings(**model):
+    """(MHz, phase margin in degrees) at each fall of the loop gain through 0 dB, 1 Hz to 1 GHz."""
+    grid = [10 ** (k / 1000) for k in range(9001)]
+    gains = [loop_gain(frequency, **model) for frequency in grid]
+    phases = [cmath.phase(gains[0])]
+    for before, after in zip(gains, gains[1:]):
+        phases.append(phases[-1] + cmath.phase(after / before))
+
+    found = []
+    for k in range(len(grid) - 1):
+        if abs(gains[k]) >= 1 > abs(gains[k + 1]):
+            low, high = grid[k], grid[k + 1]
+            for _ in range(50):
+                middle = math.sqrt(low * high)
+                low, high = (middle, high) if abs(loop_gain(middle, **model)) >= 1 else (low, middle)
+            phase = phases[k] + cmath.phase(loop_gain(low, **model) / gains[k])
+            found.append((low / 1e6, 180 + math.degrees(phase)))
+    return found
+
+
+def loop_cell(model):
+    """The stand-in set to a loop_gain model (cint, pole2 and the bump)."""
+    return courail(**{f"dut_{key}": value for key, value in model.items()})
+
+
+@pytest.mark.parametrize("input_side", [0, 1])
+def test_loop_two_poles(tmp_path, input_side):
+    """5 MHz gain-bandwidth and a second pole at 20 MHz: 4.86 MHz and 76.3 degrees."""
+    model = {"cint": 1e-3 / (2 * math.pi * 5e6), "pole2": 20e6}
+    (ugbw, margin), = falling_crossings(**model)
+    run = run_bench(tmp_path, "loop", loop_cell(model), input_side=input_side)
+    assert run.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
+    assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("shape, model", [
+    ("bump, second fall worse", {"pole2": 200e6, "bump": 10, "bump_freq": 40e6, "bump_q": 3}),
+    ("notch, first fall worse", {"pole2": 40e6, "bump": -0.9, "bump_freq": 1.5e6, "bump_q": 1}),
+])
+def test_loop_worst_of_two_falls(tmp_path, shape, model):
+    """With two falls through 0 dB the UGBW is the first and the margin the worse of the two."""
+    model = {"cint": 1e-3 / (2 * math.pi * 5e6), **model}
+    falls = falling_crossings(**model)
+    assert len(falls) == 2, shape
+    run = run_bench(tmp_path, "loop", loop_cell(model), input_side=0)
+    assert run.figure("ugbw_mhz") == pytest.approx(falls[0][0], rel=0.005)
+    assert run.figure("phase_margin_deg") == pytest.approx(min(margin for _, margin in falls), abs=1)
+
+
+# Only the NMOS pair works, and only above 4 V, so input_side = 1 (vdd - 0.5 V) runs and -1 (0.5 V) is dead.
+TOP_PAIR_ONLY = {"dut_pair_n_min": 4, "dut_pair_p_headroom": 6}
+
+
+def test_loop_input_side(tmp_path):
+    """input_side = 1 puts the input near vdd, where the only working pair is, and -1 near ground."""
+    model = {"cint": 1e-3 / (2 * math.pi * 5e6), "pole2": 20e6}
+    (ugbw, margin), = falling_crossings(**model)
+    cell = courail(**TOP_PAIR_ONLY, dut_cint=model["cint"], dut_pole2=model["pole2"])
+    top = run_bench(tmp_path / "top", "loop", cell, input_side=1)
+    assert top.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
+    assert top.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+    bottom = run_bench(tmp_path / "bottom", "loop", cell, input_side=-1)
+    assert bottom.figure("ugbw_mhz") == 0
+
+
+@pytest.mark.parametrize("garble", [{"dut_polarity": -1}, {"dut_rout": "1T"}], ids=["inverted", "output_missing"])
+def test_loop_garbled(tmp_path, garble):
+    """Positive feedback, or no output, prints 0 for both figures, which fails both rows."""
+    run = run_bench(tmp_path, "loop", courail(**garble), input_side=0)
+    assert run.figure("ugbw_mhz") == 0
+    assert run.figure("phase_margin_deg") == 0
+    assert fails_row("loop.ugbw_mhz", 0) and fails_row("loop.phase_margin_deg", 0)
+
+
+# noise
+
+def thermal_nv(ohms, kelvin=300.15):
+    return math.sqrt(4 * BOLTZMANN * kelvin * ohms) * 1e9
+
+
+@pytest.mark.parametrize("input_side", [-1, 0, 1])
+def test_noise_white_and_low_frequency(tmp_path, input_side):
+    """24 kOhm in series with the input, and 2 MOhm behind a 100 Hz pole, referred to the input at 27 C."""
+    cell = courail(dut_rnoise="24k", dut_rlow="2Meg", dut_low_corner=100)
+    run = run_bench(tmp_path, "noise", cell, input_side=input_side)
+    for name, frequency in (("noise_10hz_nv", 10), ("noise_10khz_nv", 1e4)):
+        ohms = 24e3 + 2e6 / (1 + (frequency / 100) ** 2)
+        assert run.figure(name) == pytest.approx(thermal_nv(ohms), rel=0.002), name
+
+
+def test_noise_input_side(tmp_path):
+    """With only the top pair working, input_side = 1 reads the series resistor's noise and -1 prints nothing."""
+    cell = courail(**TOP_PAIR_ONLY, dut_rnoise="24k")
+    top = run_bench(tmp_path / "top", "noise", cell, input_side=1)
+    assert top.figure("noise_10khz_nv") == pytest.approx(thermal_nv(24e3), rel=0.002)
+    bottom = run_bench(tmp_path / "bottom", "noise", cell, input_side=-1)
+    assert bottom.figures("noise_10khz_nv") == []
+
+
+@pytest.mark.parametrize("garble", [{"dut_polarity": -1}, {"dut_rout": "1T"}], ids=["inverted", "output_missing"])
+def test_noise_garbled(tmp_path, garble):
+    """A buffer that does not follow has no input-referred noise, so neither figure is printed."""
+    run = run_bench(tmp_path, "noise", courail(dut_rnoise="24k", **garble), input_side=0)
+    assert run.figures("noise_10khz_nv") == []
+    assert run.figures("noise_10hz_nv") == []
+
+
+# startup
+
+START_DELAY = 2e-6
+
+
+def startup_expected(needs_logic, input_side, vdd=5.0, vdd_logic=1.8):
+    """Settling of cases a to d in us: the last of vdd at 3 V, iref at 5 uA and (if needed) vdd_logic at 1 V,
+    then the start-up delay, then a 20 ns lag from 10 mV up to the input."""
+    vdd_at = 3 / vdd * 1e-6
+    logic_at = 1 / vdd_logic * 1e-6
+    iref_at = 10.05e-6
+    target = vdd / 2 + input_side * (vdd / 2 - 0.5)
+    tail = 20e-9 * math.log((target - 0.01) / 0.01)
+    ready = {
+        "a": max(vdd_at, 5e-6 + logic_at if needs_logic else 0),
+        "b": 5e-6 + vdd_at,
+        "c": math.inf if needs_logic else vdd_at,
+        "d": max(vdd_at, iref_at),
+    }
+    result = {}
+    for case, at in ready.items():
+        if math.isinf(at):
+            result[case] = 60.0
+        else:
+            result[case] = (at + START_DELAY + tail - (5e-6 if case == "b" else 0)) * 1e6
+    return [result[case] for case in "abcd"]
+
+
+@pytest.mark.parametrize("needs_logic, input_side", [(0, 1), (1, -1)])
+def test_startup_each_case(tmp_path, needs_logic, input_side):
+    """Case d (iref late) is slowest for a cell that needs vdd and iref. A cell that also needs vdd_logic is
+    slow in case a, and never starts in case c, which then reads the whole 60 us run."""
+    cell = courail(dut_start_delay=START_DELAY, dut_needs_logic=needs_logic)
+    run = run_bench(tmp_path, "startup", cell, input_side=input_side)
+    expected = startup_expected(needs_logic, input_side)
+    assert run.figures("settle_us") == pytest.approx(expected, abs=0.03)
+
+
+def test_startup_output_missing(tmp_path):
+    """An output that never reaches its input reads the whole run in every case."""
+    run = run_bench(tmp_path, "startup", courail(dut_rout="1T"), input_side=1)
+    assert run.figures("settle_us") == [60, 60, 60, 60]
+    assert fails_row("startup.settle_us", 60)
+
+
+# mode_check
+
+@pytest.mark.parametrize("worse", ["pmos_only", "nmos_only"])
+def test_mode_check_worse_mode(tmp_path, worse):
+    """Disabled tail 2 % against 0.5 %, working tail change 3 % against 1 %, error 4 mV against 1 mV: the worse
+    mode is printed, whichever it is."""
+    big, small = ("p", "n") if worse == "pmos_only" else ("n", "p")
+    cell = courail(**{
+        f"dut_off_share_{big}": 0.02, f"dut_off_share_{small}": 0.005,
+        f"dut_tail_change_{big}": 0.03, f"dut_tail_change_{small}": 0.01,
+        f"dut_vos_{big}": "-4m", f"dut_vos_{small}": "1m",
+    })
+    run = run_bench(tmp_path, "mode_check", cell)
+    assert run.figure("disabled_tail_pct") == pytest.approx(2, abs=0.01)
+    assert run.figure("working_tail_change_pct") == pytest.approx(3, abs=0.01)
+    assert run.figure("mode_error_mv") == pytest.approx(4, abs=0.01)
+
+
+def test_mode_check_tails_off(tmp_path):
+    """With no tail current in any mode, the disabled tail reads 100 % of normal and fails its row."""
+    run = run_bench(tmp_path, "mode_check", courail(dut_tail=0))
+    share = run.figure("disabled_tail_pct")
+    assert share == pytest.approx(100, abs=0.1)
+    assert fails_row("mode_check.disabled_tail_pct", share)
+
+
+def test_mode_check_pmos_tail_missing(tmp_path):
+    """Without the PMOS tail device the tail figures are not numbers, and the mode error is still read."""
+    run = run_bench(tmp_path, "mode_check", without_line(courail(), "xin_p"))
+    assert any("no such vector" in line for line in run.errors())
+    assert math.isnan(run.figure("disabled_tail_pct"))
+    assert math.isnan(run.figure("working_tail_change_pct"))
+    assert run.figure("mode_error_mv") == pytest.approx(0, abs=0.01)
+
+
+# operating_point
+
+IQ = 200e-6
+
+
+def iq_at(volts, slope_p, slope_n, curve, vdd=5.0):
+    shift = volts - vdd / 2
+    return IQ * (1 + (slope_p + slope_n) / 2 * shift + curve * shift ** 2)
+
+
+@pytest.mark.parametrize("order", ["mid_worse_n", "mid_worse_p"])
+def test_operating_point_cascode_margins(tmp_path, order):
+    """Each cascode's margin is the worse of mid-supply and vdd - 0.5 V, whichever point that is."""
+    p_mid, p_high, n_mid, n_high = (0.35, 0.12, 0.08, 0.25) if order == "mid_worse_n" else (0.12, 0.35, 0.25, 0.08)
+    cell = courail(dut_margin_p_mid=p_mid, dut_margin_p_high=p_high, dut_margin_n_mid=n_mid,
+                   dut_margin_n_high=n_high)
+    run = run_bench(tmp_path, "operating_point", cell)
+    assert run.figure("cascode_p_margin_mv") == pytest.approx(120, abs=0.1)
+    assert run.figure("cascode_n_margin_mv") == pytest.approx(80, abs=0.1)
+
+
+@pytest.mark.parametrize("slope_p, slope_n", [(0.1, -0.05), (-0.1, 0.05)])
+def test_operating_point_output_currents(tmp_path, slope_p, slope_n):
+    """Output currents at mid-supply and at vdd - 0.5 V, and the worst quiescent deviation over the sweep,
+    at the top end or the bottom end."""
+    curve = 0.01
+    cell = courail(dut_iq=IQ, dut_iq_slope_p=slope_p, dut_iq_slope_n=slope_n, dut_iq_curve=curve)
+    run = run_bench(tmp_path, "operating_point", cell)
+    assert run.figure("iout_p_mid_ua") == pytest.approx(200, abs=0.01)
+    assert run.figure("iout_n_mid_ua") == pytest.approx(200, abs=0.01)
+    assert run.figure("iout_p_high_ua") == pytest.approx(200 * (1 + 2 * slope_p + 4 * curve), abs=0.01)
+    assert run.figure("iout_n_high_ua") == pytest.approx(200 * (1 + 2 * slope_n + 4 * curve), abs=0.01)
+
+    sweep = [0.2 + 0.05 * k for k in range(93)]
+    worst = max(abs(iq_at(volts, slope_p, slope_n, curve) - IQ) / IQ * 100 for volts in sweep)
+    assert run.figure("iq_deviation_pct") == pytest.approx(worst, abs=0.01)
+
+
+@pytest.mark.parametrize("pmos_only, nmos_only", [(0.08, 0.03), (-0.03, -0.08)])
+def test_operating_point_test_modes(tmp_path, pmos_only, nmos_only):
+    """Quiescent current 8 % off in one test mode and 3 % in the other: 8 % is printed, either way round."""
+    cell = courail(dut_iq_change_pmos_only=pmos_only, dut_iq_change_nmos_only=nmos_only)
+    run = run_bench(tmp_path, "operating_point", cell)
+    assert run.figure("iq_test_mode_deviation_pct") == pytest.approx(8, abs=0.01)
+
+
+def test_operating_point_output_stage_off(tmp_path):
+    """An output stage with no current fails the output current rows."""
+    run = run_bench(tmp_path, "operating_point", courail(dut_iq=0))
+    for name in ("iout_p_mid_ua", "iout_n_mid_ua", "iout_p_high_ua", "iout_n_high_ua"):
+        assert fails_row(f"operating_point.{name}", run.figure(name)), name
+
+
+def test_operating_point_cascodes_missing(tmp_path):
+    """Without the summing stage's cascodes the margins are not numbers, and the currents are still read."""
+    run = run_bench(tmp_path, "operating_point", without_line(courail(), "xsum"))
+    assert math.isnan(run.figure("cascode_p_margin_mv"))
+    assert math.isnan(run.figure("cascode_n_margin_mv"))
+    assert run.figure("iout_p_mid_ua") == pytest.approx(200, abs=0.01)
+
+
+# bias_monitor
+
+@pytest.mark.parametrize("low, absent", [("3n", "7n"), ("7n", "3n")])
+def test_bias_monitor_current_and_leakage(tmp_path, low, absent):
+    """9.3 uA sunk while asserted, and the larger leakage of the two off cases, as positive numbers."""
+    cell = courail(dut_imon="9.3u", dut_leak_low=low, dut_leak_absent=absent)
+    run = run_bench(tmp_path, "bias_monitor", cell)
+    assert run.figure("ibias_on_ua") == pytest.approx(9.3, abs=0.01)
+    assert run.figure("ibias_off_na") == pytest.approx(7, abs=0.01)
+
+
+def test_bias_monitor_pin_open(tmp_path):
+    """A monitor that sinks nothing fails the current row."""
+    run = run_bench(tmp_path, "bias_monitor", without_line(courail(), "bmonitor"))
+    current = run.figure("ibias_on_ua")
+    assert current == pytest.approx(0, abs=0.01)
+    assert fails_row("bias_monitor.ibias_on_ua", current)
+
+
+def test_bias_monitor_sourcing(tmp_path):
+    """A monitor that sources its 10 uA instead of sinking it reads -10 uA and fails the row."""
+    run = run_bench(tmp_path, "bias_monitor", courail(dut_imon="-10u"))
+    current = run.figure("ibias_on_ua")
+    assert current == pytest.approx(-10, abs=0.01)
+    assert fails_row("bias_monitor.ibias_on_ua", current)
+
+
+# level_shifter
+
+def run_shifter(folder, **values):
+    return run_bench(folder, "level_shifter", level_shifter(**values), include="build/netlist/level_shifter.spice")
+
+
+@pytest.mark.parametrize("rise_tau, fall_tau", [(30e-9, 12e-9), (12e-9, 30e-9)])
+def test_level_shifter_delays(tmp_path, rise_tau, fall_tau):
+    """A lag of 30 ns one way and 12 ns the other crosses half-way after tau ln 2, each edge on its own."""
+    run = run_shifter(tmp_path, shift_rise_tau=rise_tau, shift_fall_tau=fall_tau)
+    assert run.figure("rise_delay_ns") == pytest.approx(rise_tau * math.log(2) * 1e9, abs=0.3)
+    assert run.figure("fall_delay_ns") == pytest.approx(fall_tau * math.log(2) * 1e9, abs=0.3)
+
+
+def test_level_shifter_levels_and_currents(tmp_path):
+    """Output levels in each phase, and supply currents with in high (test) and low (normal)."""
+    run = run_shifter(tmp_path, shift_idd_high="2u", shift_idd_low="0.5u", shift_ilogic="0.1u")
+    for name, volts in (("out_rest_v", 0), ("out_high_v", 5), ("outb_low_v", 0), ("out_low_v", 0),
+                        ("outb_high_v", 5)):
+        assert run.figure(name) == pytest.approx(volts, abs=0.001), name
+    assert run.figure("idd_test_ua") == pytest.approx(2, abs=0.01)
+    assert run.figure("idd_normal_ua") == pytest.approx(0.5, abs=0.01)
+    assert run.figure("ilogic_test_ua") == pytest.approx(0.1, abs=0.001)
+    assert run.figure("ilogic_normal_ua") == pytest.approx(0.1, abs=0.001)
+
+
+def test_level_shifter_stuck_low(tmp_path):
+    """A shifter that never flips reads 2000 ns each way, which fails both delay rows."""
+    run = run_shifter(tmp_path, shift_stuck_low=1)
+    for name in ("rise_delay_ns", "fall_delay_ns"):
+        assert run.figure(name) == 2000
+        assert fails_row(f"level_shifter.{name}", 2000)
+
+
+def test_level_shifter_stuck_high(tmp_path):
+    """A shifter that powers up high fails the rest-state row and the fall delay row."""
+    run = run_shifter(tmp_path, shift_stuck_high=1)
+    rest, fall = run.figure("out_rest_v"), run.figure("fall_delay_ns")
+    assert rest == pytest.approx(5, abs=0.001)
+    assert fall > 1900
+    assert fails_row("level_shifter.out_rest_v", rest) and fails_row("level_shifter.fall_delay_ns", fall)

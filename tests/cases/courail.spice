@@ -46,7 +46,8 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 
 .subckt courail vdd vss inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out
 
-* amplifier
+* amplifier: sign, integrator gm for rising and falling error, DC gain, second pole, gain bump,
+* pair offsets and ranges, clip distance from each rail, output resistance (1T for an open output)
 .param dut_polarity=1
 .param dut_gm_rise=1m
 .param dut_gm_fall=1m

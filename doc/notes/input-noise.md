@@ -11,4 +11,4 @@ Flicker noise dominates at 10 kHz in these thick-oxide devices. At 0.5 V the two
 - Steering transistors 200/4, each with its own 7 kOhm source resistor to the tail, so their noise reaches the input divided by about three. The steering gate moved up to about 1.5 V (Rst 60 kOhm) to keep the tail saturated with 0.35 V across those resistors.
 - Bottom mirror 200/4 instead of 400/2, which gives the same gate voltage as before with twice the area of the first cut.
 
-The typical noise bench now gives 28.5, 17.2 and 28.2 nV/rtHz at input_side -1, 0 and 1 at 125 C, still with little margin near the rails. The attempts are recorded under doc/attempts.
+The typical noise bench now gives 28.5, 17.2 and 28.2 nV/rtHz at input_side -1, 0 and 1 at 125 C. In the whole sign-off run of commit f54b413 the worst case was 29.5 nV/rtHz (slow, input_side 1, 125 C), so the row is met with little margin near the rails. The 10 Hz stretch row is not met (421 nV/rtHz at worst).

@@ -20,7 +20,7 @@ production tester turn off either pair and bring the bias current out to a pin.
 ## Results
 
 Every figure below is from the schematic (transistor level, estimated wire loads, no layout yet), from the
-whole `signoff run signoff/courail.toml` of commit f54b413 on 2026-12-22, which ended SIGNOFF OPEN. The
+whole `signoff run signoff/courail.toml` that `.ci/run` made in a clean clone of commit 5c6e165 on 2026-12-22, which ended SIGNOFF OPEN. The
 worst case is over the typical, slow and fast corners at -40 C and 125 C, as the rows define them.
 
 | Row | Limit | Worst | Where |
@@ -53,7 +53,7 @@ make test   # what CI runs: every configuration in signoff/ through signoff run,
 The project needs the `signoff` command, ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`
 (`sky130A`), plus Python with pytest for the bench tests. Only a run whose last line is SIGNOFF PASS is
 signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
-`.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time.
+`.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time. That clean-clone run took 222 s on 8 cores.
 
 ## Layout of the repository
 

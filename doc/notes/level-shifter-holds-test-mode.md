@@ -1,0 +1,10 @@
+# Level shifter kept a test mode after vdd_logic was lost
+
+## Symptom
+In the first level shifter, built as a latch skewed toward normal, a test mode that was asserted and then lost its vdd_logic stayed asserted. Both pull-downs were off, and the latch simply kept its state.
+
+## Cause
+Skew only decides where the latch lands at power-up. A latch with both pull-downs off is still bistable, so it holds whichever state it had.
+
+## Fix
+A weak leaker from vdd to out_b (two PMOS diodes in series with a 0.42/20 PMOS whose gate is on vdd_logic) is fully on only while vdd_logic is absent, and a 0.42/1 NMOS keeper with its gate on out_b then holds out low. Without vdd_logic the latch has one stable state. With a test mode held, the leaker takes at most 0.115 uA (fast, 125 C) and under 10 nA elsewhere. In normal mode it carries no current, because out_b is at vdd. A scratch bench that drops vdd_logic during a test mode saw out return low in 0.16 us at typical, 1.0 us at slow and 0.06 us at fast (outside CI). A startup case that loses vdd_logic during a test mode is not in the startup bench yet.

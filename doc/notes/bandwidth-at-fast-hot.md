@@ -8,3 +8,5 @@ Near the top rail only the NMOS pair works, its body effect is largest and, at 1
 
 ## Fix
 Each Miller capacitor is now three 30 um x 30 um MIM units (5.4 pF), so the slowest case rose to 2.4 MHz and the phase margin is still 75 degrees or more at the crossings that were run (scratch loop runs at ss and ff, -40 C and 125 C, with nominal passives).
+
+Runs: loop-gain runs of the scratch netlist in plain ngspice on the kit's ss and ff libraries with nominal passives, outside CI, 2026-12-22. The whole sign-off run in CI later gave at least 2.85 MHz at every corner.

@@ -12,3 +12,5 @@ The pytest tests of the bench decks (tests/test_benches.py, stand-ins in tests/c
 Earlier, the noise deck's list of largest contributors left out every MOSFET, because ngspice names their entries onoise.m... rather than onoise_. The listing now takes both forms.
 
 Still open: supply_current has only a maximum, so a cell that draws no current passes that one row (other rows fail it). A level shifter that powers up high reads a rise delay of -0.6 ns, which fails only through signoff's rule against a figure that meets a lone maximum by being negative.
+
+Runs: the pytest tests against their stand-ins, and `signoff sim` of the fixed decks at typical on the circuit, outside CI, 2026-12-22.

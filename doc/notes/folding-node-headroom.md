@@ -8,3 +8,5 @@ The bias-tree replicas that set vbp_cas and vbn_cas (MPc, MNc) were drawn with L
 
 ## Fix
 MPc and MNc now have the cascodes' length at half their width, so they run at the cascodes' current density. The folding nodes now sit 0.41 V and 0.45 V from their rails at typical.
+
+Runs: operating points of the scratch netlist in plain ngspice at tt, 5 V, 27 C, outside CI, 2026-12-22.

@@ -12,3 +12,5 @@ Flicker noise dominates at 10 kHz in these thick-oxide devices. At 0.5 V the two
 - Bottom mirror 200/4 instead of 400/2, which gives the same gate voltage as before with twice the area of the first cut.
 
 The typical noise bench now gives 28.5, 17.2 and 28.2 nV/rtHz at input_side -1, 0 and 1 at 125 C. In the whole sign-off run of commit f54b413 the worst case was 29.5 nV/rtHz (slow, input_side 1, 125 C), so the row is met with little margin near the rails. The 10 Hz stretch row is not met (421 nV/rtHz at worst).
+
+Runs: `signoff sim` of the noise bench at typical and noise runs of the scratch netlist in plain ngspice at tt, 125 C, outside CI, 2026-12-22, then the whole sign-off run named above.

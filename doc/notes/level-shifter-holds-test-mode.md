@@ -8,3 +8,5 @@ Skew only decides where the latch lands at power-up. A latch with both pull-down
 
 ## Fix
 A weak leaker from vdd to out_b (two PMOS diodes in series with a 0.42/20 PMOS whose gate is on vdd_logic) is fully on only while vdd_logic is absent, and a 0.42/1 NMOS keeper with its gate on out_b then holds out low. Without vdd_logic the latch has one stable state. With a test mode held, the leaker takes at most 0.115 uA (fast, 125 C) and under 10 nA elsewhere. In normal mode it carries no current, because out_b is at vdd. A scratch bench that drops vdd_logic during a test mode saw out return low in 0.16 us at typical, 1.0 us at slow and 0.06 us at fast (outside CI). A startup case that loses vdd_logic during a test mode is not in the startup bench yet.
+
+Runs: scratch benches of the level shifter through `signoff sim` at typical, slow and fast, outside CI, 2026-12-22.

@@ -8,3 +8,5 @@ The loop was broken with a 1e9 H inductor and driven through a 1e3 F capacitor. 
 
 ## Fix
 The break now uses 1e6 H and 1 F, which still puts the break corner near 0.2 mHz but spans six decades less. The same run gives 4.36 MHz and 72.4 degrees, and the mid-supply case at 125 C is unchanged (6.717 MHz against 6.712 MHz, 64.7 degrees).
+
+Runs: `signoff sim` of the loop bench at typical, and the same run deck rerun by hand with the new break, outside CI, 2026-12-22.

@@ -11,3 +11,5 @@ The bench now wraps the phase at each 0 dB crossing into (-360, 0] degrees and t
 
 ## Still open
 The right-half-plane pole means that the open-loop gain path has a small positive feedback at DC, most likely a negative output conductance at the high-impedance node of the output branch, at this corner only. It does no harm in the unity-gain buffer, but it has not been traced to a device yet.
+
+Runs: the first whole `signoff run` of 2026-12-22, and its run deck for that case rerun by hand with the new measurement.

@@ -7,3 +7,5 @@ We read the per-device contributions that the noise bench writes at 10 kHz (nois
 - Seven to ten NMOS devices give NaN: logic transistors of mode_switches (M2, M11, M12, M15, M20, M24, M30) and, at -40 C, the keeper M10 of each level shifter. All of them are fully on with no drain-source voltage, which is the case in which the kit's nfet_g5v0d10v5 thermal-noise model breaks down. In every run the printed total equals the root-sum-square of the finite contributions, so ngspice leaves the NaN terms out of the total.
 
 These devices sit on logic nets that drive only the gates of switches that are off in normal mode, so their true contribution to the output is expected to be negligible, but that has not been computed. They must be looked at again if mode_switches or the level shifter changes.
+
+Runs: `signoff sim` of the noise bench at typical on the netlists of commit 6110b94, outside CI, 2026-12-22.

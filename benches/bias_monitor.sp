@@ -54,11 +54,7 @@ meas tran i_on avg i(vsense0) from=35u to=40u
 meas tran i_low avg i(vsense1) from=35u to=40u
 meas tran i_absent avg i(vsense2) from=35u to=40u
 let on_ua = 1e6 * i_on
-let leak = abs(i_low)
-if abs(i_absent) > leak
-  let leak = abs(i_absent)
-end
-let leak_na = 1e9 * leak
+let leak_na = 1e9 * max(abs(i_low), abs(i_absent))
 echo "ibias_on_ua = $&on_ua"
 echo "ibias_off_na = $&leak_na"
 .endc

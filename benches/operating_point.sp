@@ -89,19 +89,10 @@ meas dc iq_pmos_only find iq1 at=1.5
 meas dc iq_nmos_only find iq2 at=3.5
 let dev_pmos = 100 * abs(iq_pmos_only - $iq_mid) / $iq_mid
 let dev_nmos = 100 * abs(iq_nmos_only - $iq_mid) / $iq_mid
-let dev_test = dev_pmos
-if dev_nmos > dev_pmos
-  let dev_test = dev_nmos
-end
-
-let cas_p = 1000 * $marg_p_mid
-if $marg_p_high < $marg_p_mid
-  let cas_p = 1000 * $marg_p_high
-end
-let cas_n = 1000 * $marg_n_mid
-if $marg_n_high < $marg_n_mid
-  let cas_n = 1000 * $marg_n_high
-end
+* max() and min() leave a figure unset when either input is missing, where an if would keep the other
+let dev_test = max(dev_pmos, dev_nmos)
+let cas_p = 1000 * min($marg_p_mid, $marg_p_high)
+let cas_n = 1000 * min($marg_n_mid, $marg_n_high)
 let ip_mid_ua = 1e6 * $ip_mid
 let in_mid_ua = 1e6 * $in_mid
 let ip_high_ua = 1e6 * $ip_high

@@ -59,12 +59,21 @@ if abs(fall_final - fall_input) > 20m | settle_fall_us < 0
   let settle_fall_us = 10
 end
 
-let settle_us = settle_rise_us
-if settle_fall_us > settle_rise_us
-  let settle_us = settle_fall_us
-end
+let settle_us = max(settle_rise_us, settle_fall_us)
+
+* overshoot past each final value, in percent of the input step
+let step = rise_input - fall_input
+let rise_peak = vecmax(v(out) - 100*(1 - rise_window))
+let fall_dip = vecmin(v(out) + 100*(1 - fall_window))
+let overshoot_rise_pct = 100*(rise_peak - rise_final)/step
+let overshoot_fall_pct = 100*(fall_final - fall_dip)/step
+let overshoot_pct = max(overshoot_rise_pct, overshoot_fall_pct)
+
 echo "settle_rise_us = $&settle_rise_us"
 echo "settle_fall_us = $&settle_fall_us"
 echo "settle_us = $&settle_us"
+echo "overshoot_rise_pct = $&overshoot_rise_pct"
+echo "overshoot_fall_pct = $&overshoot_fall_pct"
+echo "overshoot_pct = $&overshoot_pct"
 .endc
 .end

@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 460 -90 2 0 {name=l17 lab=float_top}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l18 lab=iab_p}
 C {devices/lab_pin.sym} 460 -30 2 0 {name=l19 lab=float_bot}
 C {devices/lab_pin.sym} 460 -60 2 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 60 0 0 {name=MTWn L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 460 30 2 0 {name=l21 lab=float_top}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 60 0 0 {name=MTWn L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 460 30 2 0 {name=l21 lab=twn_d}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l22 lab=iab_n}
 C {devices/lab_pin.sym} 460 90 2 0 {name=l23 lab=float_bot}
 C {devices/lab_pin.sym} 460 60 2 0 {name=l24 lab=vss}
@@ -55,8 +55,8 @@ C {devices/lab_pin.sym} 900 -90 2 0 {name=l25 lab=gate_p}
 C {devices/lab_pin.sym} 860 -60 0 0 {name=l26 lab=iab_p}
 C {devices/lab_pin.sym} 900 -30 2 0 {name=l27 lab=gate_n}
 C {devices/lab_pin.sym} 900 -60 2 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 60 0 0 {name=MABn L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 900 30 2 0 {name=l29 lab=gate_p}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 60 0 0 {name=MABn L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 900 30 2 0 {name=l29 lab=abn_d}
 C {devices/lab_pin.sym} 860 60 0 0 {name=l30 lab=iab_n}
 C {devices/lab_pin.sym} 900 90 2 0 {name=l31 lab=gate_n}
 C {devices/lab_pin.sym} 900 60 2 0 {name=l32 lab=vss}
@@ -101,3 +101,18 @@ C {devices/capa.sym} 1860 160 0 0 {name=Cw_sn1 m=1 value=5f}
 C {devices/lab_pin.sym} 1860 130 0 0 {name=l55 lab=sn1}
 C {devices/lab_pin.sym} 1860 190 0 0 {name=l56 lab=vss}
 T {estimated wire load} 1950 152 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 650 0 0 {name=MTWd L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 460 620 2 0 {name=l57 lab=float_top}
+C {devices/lab_pin.sym} 420 650 0 0 {name=l58 lab=float_top}
+C {devices/lab_pin.sym} 460 680 2 0 {name=l59 lab=twn_d}
+C {devices/lab_pin.sym} 460 650 2 0 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 650 0 0 {name=MABd L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_pin.sym} 900 620 2 0 {name=l61 lab=gate_p}
+C {devices/lab_pin.sym} 860 650 0 0 {name=l62 lab=gate_p}
+C {devices/lab_pin.sym} 900 680 2 0 {name=l63 lab=abn_d}
+C {devices/lab_pin.sym} 900 650 2 0 {name=l64 lab=vss}
+T {one Vgs in series keeps the class-AB NMOS
+under about 2.6 V of Vds, where its
+impact-ionization current no longer gives
+the output branch a negative conductance
+(fast corner); the twin gets the same} 1030 625 0 0 0.25 0.25 {}

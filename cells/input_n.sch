@@ -10,12 +10,6 @@ C {devices/ipin.sym} -300 -340 0 0 {name=p3 lab=inn}
 C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=itail_n}
 C {devices/opin.sym} 2200 -400 0 0 {name=p5 lab=fold_top_a}
 C {devices/opin.sym} 2200 -370 0 0 {name=p6 lab=fold_top_b}
-C {sky130_fd_pr/res_high_po.sym} 20 -100 2 1 {name=Rst W=1 L=200 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 20 -130 2 0 {name=l1 lab=itail_n}
-C {devices/lab_pin.sym} 20 -70 2 0 {name=l2 lab=tgate}
-C {devices/lab_pin.sym} 0 -100 0 0 {name=l3 lab=vss}
-T {60 kOhm lifts the steering
-gate 0.6 V above the tail gate} 150 -125 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MT0 L=1 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 2 0 {name=l4 lab=tgate}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l5 lab=tgate}
@@ -55,43 +49,42 @@ C {devices/lab_pin.sym} 900 30 2 0 {name=l26 lab=sb}
 C {devices/lab_pin.sym} 900 0 2 0 {name=l27 lab=vss}
 T {W/L 300 for gm near 1 mS at 50
 uA, 1200 um2 for flicker} 1030 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 100 2 1 {name=Rsa W=2 L=11.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 100 2 1 {name=Rsa W=2.85 L=12.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 70 2 0 {name=l28 lab=sa}
 C {devices/lab_pin.sym} 1340 130 2 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 1320 100 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 220 2 1 {name=Rsb W=2 L=11.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 220 2 1 {name=Rsb W=2.85 L=12.33 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 190 2 0 {name=l31 lab=sb}
 C {devices/lab_pin.sym} 1340 250 2 0 {name=l32 lab=tail}
 C {devices/lab_pin.sym} 1320 220 0 0 {name=l33 lab=vss}
-T {2 kOhm degeneration sets Gm} 1470 135 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 360 2 1 {name=Rda W=2 L=42 model=res_high_po spiceprefix=X mult=1}
+T {1.55 kOhm, 2.85 um wide for
+matching, sets Gm} 1470 135 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 360 2 1 {name=Rda W=1.41 L=29.27 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 330 2 0 {name=l34 lab=da}
 C {devices/lab_pin.sym} 1340 390 2 0 {name=l35 lab=tail}
 C {devices/lab_pin.sym} 1320 360 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 480 2 1 {name=Rdb W=2 L=42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 480 2 1 {name=Rdb W=1.41 L=29.27 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 450 2 0 {name=l37 lab=db}
 C {devices/lab_pin.sym} 1340 510 2 0 {name=l38 lab=tail}
 C {devices/lab_pin.sym} 1320 480 0 0 {name=l39 lab=vss}
 T {7 kOhm degenerates the
 steering pair, so its noise
 reaches the input divided by 3} 1470 395 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 -100 0 0 {name=Cw_sa m=1 value=10f}
-C {devices/lab_pin.sym} 1860 -130 0 0 {name=l40 lab=sa}
-C {devices/lab_pin.sym} 1860 -70 0 0 {name=l41 lab=vss}
-T {estimated wire load} 1950 -108 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 0 0 0 {name=Cw_sb m=1 value=10f}
-C {devices/lab_pin.sym} 1860 -30 0 0 {name=l42 lab=sb}
-C {devices/lab_pin.sym} 1860 30 0 0 {name=l43 lab=vss}
-T {estimated wire load} 1950 -8 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 100 0 0 {name=Cw_tail m=1 value=10f}
-C {devices/lab_pin.sym} 1860 70 0 0 {name=l44 lab=tail}
-C {devices/lab_pin.sym} 1860 130 0 0 {name=l45 lab=vss}
-T {estimated wire load} 1950 92 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 200 0 0 {name=Cw_da m=1 value=10f}
-C {devices/lab_pin.sym} 1860 170 0 0 {name=l46 lab=da}
-C {devices/lab_pin.sym} 1860 230 0 0 {name=l47 lab=vss}
-T {estimated wire load} 1950 192 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 300 0 0 {name=Cw_db m=1 value=10f}
-C {devices/lab_pin.sym} 1860 270 0 0 {name=l48 lab=db}
-C {devices/lab_pin.sym} 1860 330 0 0 {name=l49 lab=vss}
-T {estimated wire load} 1950 292 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 20 -100 2 1 {name=Rst1 W=0.69 L=33.57 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 20 -130 2 0 {name=l50 lab=itail_n}
+C {devices/lab_pin.sym} 20 -70 2 0 {name=l51 lab=rst1}
+C {devices/lab_pin.sym} 0 -100 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 180 -100 2 1 {name=Rst2 W=0.69 L=33.57 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 180 -130 2 0 {name=l53 lab=rst1}
+C {devices/lab_pin.sym} 180 -70 2 0 {name=l54 lab=rst2}
+C {devices/lab_pin.sym} 160 -100 0 0 {name=l55 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 340 -100 2 1 {name=Rst3 W=0.69 L=33.57 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 340 -130 2 0 {name=l56 lab=rst2}
+C {devices/lab_pin.sym} 340 -70 2 0 {name=l57 lab=rst3}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=l58 lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 500 -100 2 1 {name=Rst4 W=0.69 L=33.57 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 500 -130 2 0 {name=l59 lab=rst3}
+C {devices/lab_pin.sym} 500 -70 2 0 {name=l60 lab=tgate}
+C {devices/lab_pin.sym} 480 -100 0 0 {name=l61 lab=vss}
+T {65 kOhm in four units lifts the
+steering gate 0.6 V above the tail gate} 630 -125 0 0 0.25 0.25 {}

@@ -31,3 +31,6 @@ T {fold_bot_a} 115 -35 0 1 0.2 0.2 {}
 B 5 137.5 -12.5 142.5 -7.5 {name=fold_bot_b dir=out}
 L 4 140 -10 120 -10 {}
 T {fold_bot_b} 115 -15 0 1 0.2 0.2 {}
+B 5 137.5 7.5 142.5 12.5 {name=vss dir=inout}
+L 4 140 10 120 10 {}
+T {vss} 115 5 0 1 0.2 0.2 {}

@@ -16,6 +16,7 @@ C {devices/iopin.sym} -900 -1140 0 0 {name=p9 lab=itail_n}
 C {devices/iopin.sym} -900 -1120 0 0 {name=p10 lab=itail_p}
 C {devices/iopin.sym} -900 -1100 0 0 {name=p11 lab=imon}
 C {devices/iopin.sym} -900 -1080 0 0 {name=p12 lab=ibias_out}
+C {devices/opin.sym} -900 -1060 0 0 {name=p13 lab=n_kill}
 T {Test-mode decode and switches, every switch off in normal mode} -900 -1400 0 0 0.3 0.3 {}
 T {n_req_b = NOT (n_off_h AND NOT n_off_hb)} -300 -1150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -300 -1020 0 0 {name=M1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}

@@ -49,3 +49,6 @@ T {imon} 115 -34 0 1 0.2 0.2 {}
 B 5 137.5 -12.5 142.5 -7.5 {name=ibias_out dir=inout}
 L 4 140 -10 120 -10 {}
 T {ibias_out} 115 -14 0 1 0.2 0.2 {}
+B 5 137.5 7.5 142.5 12.5 {name=n_kill dir=out}
+L 4 140 10 120 10 {}
+T {n_kill} 115 5 0 1 0.2 0.2 {}

@@ -3,10 +3,12 @@
 LEAVES := bias_tree input_n input_p summing_stage class_ab output_stage level_shifter mode_switches
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
 
-.PHONY: all netlist test clean
+.PHONY: all netlist layout test clean
 
 all: netlist
 	@for bench in $(MAIN_BENCHES); do \
@@ -15,6 +17,8 @@ all: netlist
 
 netlist: $(NETLISTS)
 
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
 # xschem needs a ~/.xschem folder, and parallel starts need the memory undo
 build/netlist/%.spice: cells/%.sch cells/%.sym
 	@mkdir -p build/netlist $(HOME)/.xschem
@@ -22,7 +26,13 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
-test: netlist
+# Each script runs in build/layout and writes NAME.gds there
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
+	@test -s $@
+
+test: netlist layout
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

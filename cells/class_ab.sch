@@ -31,13 +31,13 @@ C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=iab_n}
 C {devices/lab_pin.sym} 20 280 2 0 {name=l11 lab=sn1}
 C {devices/lab_pin.sym} 20 250 2 0 {name=l12 lab=vss}
 T {matches MABn} 150 225 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MDn1 L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MDn1 L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 2 0 {name=l13 lab=sn1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=sn1}
 C {devices/lab_pin.sym} 20 430 2 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l16 lab=vss}
 T {sets the NMOS output quiescent
-current} 150 375 0 0 0.25 0.25 {}
+current, at the output NMOS density} 150 375 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -60 0 0 {name=MTWp L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -90 2 0 {name=l17 lab=float_top}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l18 lab=iab_p}

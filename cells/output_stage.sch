@@ -18,12 +18,15 @@ C {devices/lab_pin.sym} 20 -120 2 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l4 lab=vdd}
 T {about 190 uA quiescent, wide
 for swing} 150 -175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MOn L=0.5 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MOn L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 2 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=gate_n}
 C {devices/lab_pin.sym} 20 180 2 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 150 2 0 {name=l8 lab=vss}
-T {about 190 uA quiescent} 150 125 0 0 0.25 0.25 {}
+T {about 170 uA quiescent, W/L 100
+lifts gate_n clear of the NMOS
+cascode at fast, 125 C with high
+passives} 150 125 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -120 0 0 {name=CCp model=cap_mim_m3_1 W=35 L=35 MF=3 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -150 0 0 {name=l9 lab=fold_top_b}
 C {devices/lab_pin.sym} 460 -90 0 0 {name=l10 lab=out}

@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1300 -150 0 0 {name=l20 lab=vbp_cas}
 C {devices/lab_pin.sym} 1340 -120 2 0 {name=l21 lab=gate_p}
 C {devices/lab_pin.sym} 1340 -150 2 0 {name=l22 lab=vdd}
 T {P cascodes, 20 uA branch} 1470 -175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l23 lab=float_bot}
 C {devices/lab_pin.sym} 860 150 0 0 {name=l24 lab=vbn_cas}
 C {devices/lab_pin.sym} 900 180 2 0 {name=l25 lab=fold_bot_a}
@@ -63,7 +63,11 @@ C {devices/lab_pin.sym} 1300 150 0 0 {name=l28 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 180 2 0 {name=l29 lab=fold_bot_b}
 C {devices/lab_pin.sym} 1340 150 2 0 {name=l30 lab=vss}
 T {N cascodes, gate_n can fall to
-0.5 V} 1470 125 0 0 0.25 0.25 {}
+0.5 V. M6a is narrower so that
+fold_bot_a sits at fold_bot_b
+despite its higher drain, which
+balances the PMOS-only clamps
+leakage at 125 C} 1470 125 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=M4a L=4 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 320 2 0 {name=l31 lab=fold_bot_a}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l32 lab=float_bot}
@@ -102,7 +106,7 @@ C {devices/lab_pin.sym} 1780 -200 2 0 {name=l68 lab=vdd}
 T {keeps the mirror branch fed while
 the NMOS pair pulls more than the top
 source from fold_top_a (falling steps)} 1910 -225 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 150 0 0 {name=MCa L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 150 0 0 {name=MCa L=0.5 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 120 2 0 {name=l69 lab=fold_bot_a}
 C {devices/lab_pin.sym} 1740 150 0 0 {name=l70 lab=fold_bot_a}
 C {devices/lab_pin.sym} 1780 180 2 0 {name=l71 lab=clamp_a}
@@ -115,7 +119,7 @@ C {devices/lab_pin.sym} 1780 300 2 0 {name=l76 lab=vss}
 T {PMOS-only mode: the top sources
 drop to 20 uA, so the folding
 nodes are clamped near one Vgs} 1910 275 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 150 0 0 {name=MCb L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 150 0 0 {name=MCb L=0.5 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 2820 120 2 0 {name=l77 lab=fold_bot_b}
 C {devices/lab_pin.sym} 2780 150 0 0 {name=l78 lab=fold_bot_b}
 C {devices/lab_pin.sym} 2820 180 2 0 {name=l79 lab=clamp_b}

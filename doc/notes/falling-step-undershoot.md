@@ -26,16 +26,22 @@ would have taken the worst input noise from 29.5 to about 31 nV/rtHz.
   mirror stays alive through the fall. MK1 is off in NMOS-only mode, where a feed into the mirror would work
   against the slew (a first version fed from vbp instead stretched the NMOS-only settling to 1.8 us at typical
   and past 10 us at slow, -40 C).
-- Clamps MCa and MCb (NMOS diodes, 60/0.5) on the bottom folding nodes, switched in by n_kill, so only in
+- Clamps MCa and MCb (NMOS diodes, 100/0.5) on the bottom folding nodes, switched in by n_kill, so only in
   PMOS-only mode. Always-on diodes were tried first. With W 30 they left 10.5 % at fast, -40 C and already
   added 1 nV/rtHz of noise at slow, 125 C through their leakage, and with W 100 the noise reached 33 nV/rtHz.
-  Switched diodes of W 100 gave 6.8 %, but their leakage at 125 C, which differs between the a and b sides by
-  the 17 mV between fold_bot_a and fold_bot_b, moved the PMOS-only output at mid-supply by 5.5 mV. W 60 is the
-  compromise (7.6 % and 3.5 mV).
+  Switched diodes leak too at 125 C, several microamperes at the fast corner, and the leakage differed between
+  the a and b sides because fold_bot_a sat 17 to 20 mV above fold_bot_b (M6a drains into float_bot, M6b into
+  the lower gate_n). With W 60 that moved the PMOS-only output at mid-supply by 12.5 mV at fast, 125 C with
+  high passives, and by 6.9 mV at 1.5 V and 4.5 V there. M6a is now 30 um wide against 40 for M6b, which puts
+  the two folding nodes at the same voltage, so the two leakages cancel and the diodes could be made 100 wide.
+  Lower folding nodes (a smaller replica resistor in the bias tree) also cut the leakage, but they left the
+  bottom mirror out of saturation at fast, 125 C, and longer output-branch cascodes balanced the nodes but
+  pushed the normal-mode overshoot to 11.7 %.
 - Larger Miller capacitors (see the note on the noise margin) slow the slew a little, which also helps.
 
-After the fix the worst overshoot is 6.1 % in normal mode (fast, 125 C), 5.4 % in NMOS-only mode and 7.6 % in
-PMOS-only mode (fast, -40 C).
+After the fix the worst overshoot at the sign-off corners is 7.3 % in normal mode (fast, 125 C), 4.9 % in
+NMOS-only mode and 6.8 % in PMOS-only mode (fast, -40 C). The hardest crossing, slow transistors with low
+passives at -40 C, gives 9.7 % in PMOS-only mode. The PMOS-only output error at mid-supply is at most 0.84 mV.
 
 Runs: scratch ngspice runs of the sign-off's decks at the three corners and both temperatures, outside CI,
 2026-12-22 and 2026-12-23.

@@ -1,4 +1,4 @@
-courail loop gain, broken at the output
+courail loop gain, double injection between out and inn
 .include cells/courail.spice
 
 * supplies
@@ -23,11 +23,13 @@ rbias_out ibias_out ref_supply 100k
 vin in_source 0 {vdd/2 + input_side*(vdd/2 - 0.5)}
 rin in_source inp 50
 
-* loop break: closed at DC, opened and driven for AC
 xdut vdd 0 inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out courail
-lbreak out inn 1e6
-cinject inn inject 1
-vinject inject 0 dc 0 ac 1
+
+* loop probe
+* The series source keeps the loop closed at DC and leaves the input pairs' gate load on out. The first AC run
+* injects through it, the second through the shunt current source.
+vprobe out inn dc 0 ac 1
+iprobe 0 out dc 0 ac 0
 
 * ADC input
 vmid mid 0 {vdd/2}
@@ -35,14 +37,32 @@ cload out mid 20p
 rload out mid 10k
 
 .control
-save v(out) v(inn)
+save v(out) i(vprobe)
+
+* voltage injection
+ac dec 50 1 1g
+set voltage_run = $curplot
+
+* current injection
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
 ac dec 50 1 1g
 
-* T = -out/inn, so a stable buffer starts near 0 degrees
-let loop_gain = -v(out)/v(inn)
-let gain_db = db(loop_gain)
+* Loop gain from both runs, after Tian et al., "Striving for small-signal stability". It counts the loading
+* on both sides of the break, and is near 0 degrees at low frequency for negative feedback.
+let v1 = {$voltage_run}.v(out)
+let i1 = {$voltage_run}.i(vprobe)
+let v2 = v(out)
+let i2 = i(vprobe)
+let injection = 2*(i1*v2 - v1*i2) + v1 + i2
+let loop_gain = injection/(1 - injection)
+* The floor keeps db() defined where the loop gain is exactly zero, as behind an output clipped at a rail.
+let gain_db = db(abs(loop_gain) + 1e-30)
 let phase_deg = cph(loop_gain)*180/pi
 let points = length(gain_db)
+
+* sign of the loop at DC
+let phase_1hz_deg = ph(loop_gain[0])*180/pi
 
 * first fall through 0 dB gives the UGBW, worst margin over every fall
 let ugbw = 0
@@ -66,7 +86,7 @@ end
 
 * The crossing phase is wrapped into (-360, 0], so a wrong-sign loop (-270) still fails while a
 * loop whose open-loop gain has a low-frequency right-half-plane pole (phase from -180 up to -90,
-* stable once closed) is judged at its crossing like any other.
+* stable once closed) is judged at its crossing like any other. phase_1hz_deg flags that sign.
 if ugbw = 0
   let ugbw = 0
   let margin = 0
@@ -74,7 +94,9 @@ end
 
 let ugbw_mhz = real(ugbw)/1e6
 let phase_margin_deg = real(margin)
+let phase_1hz_deg = real(phase_1hz_deg)
 echo "ugbw_mhz = $&ugbw_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
+echo "phase_1hz_deg = $&phase_1hz_deg"
 .endc
 .end

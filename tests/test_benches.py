@@ -133,7 +133,7 @@ FIGURES = {
     "dc_sweep": ["error_span_mv"],
     "follow": ["error_mv"],
     "level_shifter": ["rise_delay_ns", "fall_delay_ns", "out_rest_v", "out_low_v", "outb_low_v"],
-    "loop": ["ugbw_mhz", "phase_margin_deg"],
+    "loop": ["ugbw_mhz", "phase_margin_deg", "phase_1hz_deg"],
     "mode_check": ["disabled_tail_pct", "working_tail_change_pct", "mode_error_mv"],
     "noise": ["noise_10khz_nv", "noise_10hz_nv"],
     "offset_n": ["offset_mv"],
@@ -298,12 +298,16 @@ def test_step_output_missing(tmp_path, bench):
 
 # loop
 
-def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, bump=0.0, bump_freq=20e6, bump_q=2.0):
-    """The stand-in's open-loop gain: integrator with finite gain, second pole, band-pass bump."""
+def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, bump=0.0, bump_freq=20e6, bump_q=2.0,
+              rout=1e-3, cin=0.0):
+    """The stand-in's loop gain: integrator with finite gain, second pole, band-pass bump, then its output
+    resistance into the bench's 20 pF || 10 kOhm and the capacitance on inn."""
     s = 2j * math.pi * frequency
     w0 = 2 * math.pi * bump_freq
     band_pass = (s / (bump_q * w0)) / (1 + s / (bump_q * w0) + (s / w0) ** 2)
-    return gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) * (1 + bump * band_pass)
+    load = 1 / (1 / 10e3 + s * (20e-12 + cin))
+    return (gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) * (1 + bump * band_pass)
+            * load / (rout + load))
 
 
 def falling_crossings(**model):
@@ -369,6 +373,34 @@ def test_loop_input_side(tmp_path):
     assert top.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
     bottom = run_bench(tmp_path / "bottom", "loop", cell, input_side=-1)
     assert bottom.figure("ugbw_mhz") == 0
+
+
+def test_loop_keeps_the_input_load(tmp_path):
+    """With 1 kOhm of output resistance, 20 pF on inn forms a pole with the load. The bench reads the loop gain with
+    that capacitance on out, about 12 degrees below what a break that drives inn from a source would read."""
+    model = {"cint": 1e-3 / (2 * math.pi * 5e6), "pole2": 20e6, "rout": 1e3}
+    (ugbw, margin), = falling_crossings(**model, cin=20e-12)
+    (_, unloaded), = falling_crossings(**model)
+    assert unloaded - margin > 10
+    run = run_bench(tmp_path, "loop", loop_cell({**model, "cin": 20e-12}), input_side=0)
+    assert run.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
+    assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("gain", [1e6, -8e4], ids=["right_sign", "rhp_pole"])
+def test_loop_phase_at_1hz(tmp_path, gain):
+    """An integrator with a DC gain of 1e6 lags about 7 degrees at 1 Hz and passes the sign row. A DC gain of -8e4
+    puts a right-half-plane pole near 100 Hz, about -179.4 degrees at 1 Hz, which fails it, while the loop
+    still closes stably at its crossing."""
+    model = {"gain": gain}
+    expected = math.degrees(cmath.phase(loop_gain(1.0, **model)))
+    (ugbw, margin), = falling_crossings(**model)
+    run = run_bench(tmp_path, "loop", loop_cell(model), input_side=0)
+    phase = run.figure("phase_1hz_deg")
+    assert phase == pytest.approx(expected, abs=0.05)
+    assert fails_row("loop.phase_1hz_deg", phase) == (gain < 0)
+    assert run.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
+    assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
 
 
 @pytest.mark.parametrize("garble", [{"dut_polarity": -1}, {"dut_rout": "1T"}], ids=["inverted", "output_missing"])

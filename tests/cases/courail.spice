@@ -64,6 +64,7 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_gap_low=10m
 .param dut_gap_high=10m
 .param dut_rout=1m
+.param dut_cin=0
 
 * input noise: white from a series resistor, and a low-frequency part from a resistor behind a pole
 .param dut_rnoise=10k
@@ -154,6 +155,7 @@ rbump bump vss 1k noisy=0
 * output, clipped short of each rail
 bout out_drive vss v = min(max(v(y,vss) + dut_bump*v(bump,vss), v(vss) + dut_gap_low), v(vdd,vss) - dut_gap_high)
 rout out_drive out {dut_rout} noisy=0
+cin inn vss {dut_cin}
 
 * supply currents
 iidd vdd vss {dut_idd}

@@ -67,6 +67,15 @@ let rise_peak = vecmax(v(out) - 100*(1 - rise_window))
 let fall_dip = vecmin(v(out) + 100*(1 - fall_window))
 let overshoot_rise_pct = 100*(rise_peak - rise_final)/step
 let overshoot_fall_pct = 100*(fall_final - fall_dip)/step
+
+* An output that never reached its input would read about zero here, and pass, so it counts as the whole step.
+if abs(rise_final - rise_input) > 20m
+  let overshoot_rise_pct = 100
+end
+if abs(fall_final - fall_input) > 20m
+  let overshoot_fall_pct = 100
+end
+
 let overshoot_pct = max(overshoot_rise_pct, overshoot_fall_pct)
 
 echo "settle_rise_us = $&settle_rise_us"

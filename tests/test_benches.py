@@ -141,9 +141,9 @@ FIGURES = {
     "operating_point": ["cascode_p_margin_mv", "cascode_n_margin_mv", "iout_p_mid_ua", "iout_n_mid_ua",
                         "iout_p_high_ua", "iout_n_high_ua", "iq_deviation_pct", "iq_test_mode_deviation_pct"],
     "startup": ["settle_us"],
-    "step_n_only": ["settle_us"],
-    "step_normal": ["settle_us"],
-    "step_p_only": ["settle_us"],
+    "step_n_only": ["settle_us", "overshoot_pct"],
+    "step_normal": ["settle_us", "overshoot_pct"],
+    "step_p_only": ["settle_us", "overshoot_pct"],
     "supply_current": ["idd_ua"],
     "swing": ["rail_gap_mv"],
 }
@@ -288,12 +288,67 @@ def test_step_settle_each_edge(tmp_path, bench, rise_tau, fall_tau):
     assert run.figure("settle_us") == pytest.approx(max(rise, fall), abs=0.01)
 
 
+def ramp_overshoot_pct(gbw, pole2, ramp=10e-9):
+    """Overshoot in percent of a unity-gain loop with an integrator of gain-bandwidth gbw and a second pole,
+    driven by a 10 ns ramp: the second-order step response averaged over the ramp, at its first peak."""
+    wn = 2 * math.pi * math.sqrt(gbw * pole2)
+    zeta = 2 * math.pi * pole2 / (2 * wn)
+    sigma, wd = zeta * wn, wn * math.sqrt(1 - zeta ** 2)
+    pole = complex(-sigma, wd)
+
+    def area(time):
+        if time <= 0:
+            return 0.0
+        rest = (cmath.exp(pole * time) - 1) / pole
+        return time - rest.real - sigma / wd * rest.imag
+
+    def output(time):
+        return (area(time) - area(time - ramp)) / ramp
+
+    low, high = 0.5 * math.pi / wd, 1.5 * math.pi / wd + ramp
+    for _ in range(200):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        low, high = (left, high) if output(left) < output(right) else (low, right)
+    return 100 * (output(low) - 1)
+
+
+# 2 MHz gain-bandwidth; a second pole at 2 MHz gives damping 0.5, at 2.88 MHz damping 0.6
+OVERSHOOT_GBW = 2e6
+
+
+@pytest.mark.parametrize("bench", STEP_BENCHES)
+@pytest.mark.parametrize("rise_pole, fall_pole", [(2e6, 2.88e6), (2.88e6, 2e6)])
+def test_step_overshoot_each_edge(tmp_path, bench, rise_pole, fall_pole):
+    """About 16.3 % on one edge and 9.5 % on the other: each edge reads its own, and overshoot_pct the larger.
+    The stand-in's second pole moves at 25 us, between the benches' edges at 20 us and 30 us."""
+    cell = courail(dut_cint=1e-3 / (2 * math.pi * OVERSHOOT_GBW), dut_pole2=rise_pole, dut_pole2_late=fall_pole,
+                   dut_late_after="25u")
+    run = run_bench(tmp_path, bench, cell)
+    rise, fall = ramp_overshoot_pct(OVERSHOOT_GBW, rise_pole), ramp_overshoot_pct(OVERSHOOT_GBW, fall_pole)
+    assert run.figure("overshoot_rise_pct") == pytest.approx(rise, abs=0.1)
+    assert run.figure("overshoot_fall_pct") == pytest.approx(fall, abs=0.1)
+    assert run.figure("overshoot_pct") == pytest.approx(max(rise, fall), abs=0.1)
+    assert fails_row(f"{bench}.overshoot_pct", run.figure("overshoot_pct"))
+
+
+@pytest.mark.parametrize("bench", STEP_BENCHES)
+def test_step_overshoot_first_order(tmp_path, bench):
+    """A first-order loop does not overshoot, and passes the overshoot row."""
+    run = run_bench(tmp_path, bench, courail())
+    assert run.figure("overshoot_pct") == pytest.approx(0, abs=0.01)
+    assert not fails_row(f"{bench}.overshoot_pct", run.figure("overshoot_pct"))
+
+
 @pytest.mark.parametrize("bench", STEP_BENCHES)
 def test_step_output_missing(tmp_path, bench):
-    """An output that never reaches its input takes the whole 10 us hold time, which fails its row."""
+    """An output that never reaches its input takes the whole 10 us hold time and the whole step as overshoot,
+    which fail their rows."""
     run = run_bench(tmp_path, bench, courail(dut_rout="1T"))
     assert run.figure("settle_us") == 10
     assert fails_row(f"{bench}.settle_us", 10)
+    for name in ("overshoot_rise_pct", "overshoot_fall_pct", "overshoot_pct"):
+        assert run.figure(name) == 100, name
+    assert fails_row(f"{bench}.overshoot_pct", 100)
 
 
 # loop

@@ -46,14 +46,17 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 
 .subckt courail vdd vss inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out
 
-* amplifier: sign, integrator gm for rising and falling error, DC gain, second pole, gain bump,
-* pair offsets and ranges, clip distance from each rail, output resistance (1T for an open output)
+* amplifier: sign, integrator gm for rising and falling error, DC gain, second pole and its value after
+* dut_late_after, gain bump, pair offsets and ranges, clip distance from each rail, output resistance (1T for
+* an open output), capacitance on inn
 .param dut_polarity=1
 .param dut_gm_rise=1m
 .param dut_gm_fall=1m
 .param dut_cint=20p
 .param dut_gain=1e6
 .param dut_pole2=1e12
+.param dut_pole2_late=1e12
+.param dut_late_after=1
 .param dut_bump=0
 .param dut_bump_freq=20Meg
 .param dut_bump_q=2
@@ -142,9 +145,8 @@ dclamp_low vss x clamp
 .model clamp d(is=1e-14 n=1)
 
 * second pole
-epole pole_drive vss x vss 1
-rpole pole_drive y 1k noisy=0
-cpole y vss {1/(6.283185307*1k*dut_pole2)}
+bpole vss y i = 1p*6.283185307*(time < dut_late_after ? dut_pole2 : dut_pole2_late)*(v(x,vss) - v(y,vss))
+cpole y vss 1p
 
 * gain bump: series RLC band-pass, peak gain 1 at dut_bump_freq
 ebump bump_drive vss y vss 1

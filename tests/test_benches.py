@@ -133,6 +133,7 @@ FIGURES = {
     "dc_sweep": ["error_span_mv"],
     "follow": ["error_mv"],
     "level_shifter": ["rise_delay_ns", "fall_delay_ns", "out_rest_v", "out_low_v", "outb_low_v"],
+    "level_shifter_rest": ["out_rest_v", "outb_rest_v"],
     "loop": ["ugbw_mhz", "phase_margin_deg", "phase_1hz_deg"],
     "mode_check": ["disabled_tail_pct", "working_tail_change_pct", "mode_error_mv"],
     "noise": ["noise_10khz_nv", "noise_10hz_nv"],
@@ -157,7 +158,7 @@ def test_every_bench_is_covered():
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_missing_cell_stops_the_bench(tmp_path, bench):
     """With no cell to include, ngspice exits non-zero and prints none of the bench's figures."""
-    include = "build/netlist/level_shifter.spice" if bench == "level_shifter" else "cells/courail.spice"
+    include = "build/netlist/level_shifter.spice" if bench.startswith("level_shifter") else "cells/courail.spice"
     run = run_bench(tmp_path, bench, "* no cell", input_side=0, include=include)
     assert run.returncode != 0
     for name in FIGURES[bench]:
@@ -709,3 +710,36 @@ def test_level_shifter_stuck_high(tmp_path):
     assert rest == pytest.approx(5, abs=0.001)
     assert fall > 1900
     assert fails_row("level_shifter.out_rest_v", rest) and fails_row("level_shifter.fall_delay_ns", fall)
+
+
+# level_shifter_rest
+
+def run_rest(folder, cell):
+    return run_bench(folder, "level_shifter_rest", cell, include="build/netlist/level_shifter.spice")
+
+
+def test_level_shifter_rest_normal(tmp_path):
+    """A latch that rests in the normal-mode state reads out low and out_b at vdd, and passes its row."""
+    run = run_rest(tmp_path, level_shifter())
+    rest = run.figure("out_rest_v")
+    assert rest == pytest.approx(0, abs=1e-4)
+    assert run.figure("outb_rest_v") == pytest.approx(5, abs=1e-4)
+    assert not fails_row("level_shifter_rest.out_rest_v", rest)
+
+
+def test_level_shifter_rest_high(tmp_path):
+    """A latch that rests high, in the test-mode state, fails its row."""
+    run = run_rest(tmp_path, level_shifter(shift_stuck_high=1))
+    rest = run.figure("out_rest_v")
+    assert rest == pytest.approx(5, abs=1e-4)
+    assert run.figure("outb_rest_v") == pytest.approx(0, abs=1e-4)
+    assert fails_row("level_shifter_rest.out_rest_v", rest)
+
+
+def test_level_shifter_rest_output_missing(tmp_path):
+    """An out that nothing drives is charged by the bench's 10 nA test current, about 2.5 V on average over the
+    last microsecond, and fails its row."""
+    run = run_rest(tmp_path, without_line(level_shifter(), "bout"))
+    rest = run.figure("out_rest_v")
+    assert rest == pytest.approx(2.5, abs=0.05)
+    assert fails_row("level_shifter_rest.out_rest_v", rest)

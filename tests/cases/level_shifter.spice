@@ -9,9 +9,11 @@
 .param shift_idd_low=0.5u
 .param shift_ilogic=0.1u
 
-* state follows the input through a first-order lag, slower one way than the other
+* State follows the input through a first-order lag, slower one way than the other. Without vdd_logic it
+* rests low, the normal-mode state.
 btarget target vss v = shift_stuck_high
 + + (1 - shift_stuck_low - shift_stuck_high)/(1 + exp(-(v(in,vss) - v(vdd_logic,vss)/2)/0.01))
++ /(1 + exp(-(v(vdd_logic,vss) - 0.5)/0.02))
 bcharge vss state i = (v(target,vss) - v(state,vss))
 + *(v(target,vss) > v(state,vss) ? 1p/shift_rise_tau : 1p/shift_fall_tau)
 cstate state vss 1p

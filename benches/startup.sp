@@ -1,4 +1,4 @@
-courail start-up in four supply and reference orders
+courail start-up in four supply and reference orders, and after vdd_logic is lost in a test mode
 .include cells/courail.spice
 
 * reference supply, present from the start
@@ -78,8 +78,29 @@ emid_d mid_d 0 vdd_d 0 0.5
 cload_d out_d mid_d 20p
 rload_d out_d mid_d 10k
 
+* case e: vdd and vdd_logic up, a test mode that cannot follow this input, vdd_logic lost at 30 us
+* The mode input is tied to vdd_logic through 1 kOhm, as the register's output would be, so it is still high when
+* vdd_logic starts to fall and goes down with it. NMOS-only near ground (input_side -1), PMOS-only near vdd (1).
+vdd_e vdd_e 0 pwl(0 0 1u {vdd})
+vlogic_e vdd_logic_e 0 pwl(0 0 1u {vdd_logic} 30u {vdd_logic} 31u 0)
+iref_e ref_supply iref_e 10u
+dref_clamp_e iref_e ref_supply clamp
+en_mode_e n_mode_e 0 vdd_logic_e 0 {max(input_side, 0)}
+ep_mode_e p_mode_e 0 vdd_logic_e 0 {max(-input_side, 0)}
+rn_off_e n_off_e n_mode_e 1k
+rp_off_e p_off_e p_mode_e 1k
+rbias_monitor_e bias_monitor_e 0 1k
+rbias_out_e ibias_out_e vdd_e 100k
+vin_e in_source_e 0 {vdd/2 + input_side*(vdd/2 - 0.5)}
+rin_e in_source_e inp_e 50
+xe vdd_e 0 inp_e out_e out_e iref_e vdd_logic_e n_off_e p_off_e bias_monitor_e
++ ibias_out_e courail
+emid_e mid_e 0 vdd_e 0 0.5
+cload_e out_e mid_e 20p
+rload_e out_e mid_e 10k
+
 .control
-save v(out_a) v(inp_a) v(out_b) v(inp_b) v(out_c) v(inp_c) v(out_d) v(inp_d)
+save v(out_a) v(inp_a) v(out_b) v(inp_b) v(out_c) v(inp_c) v(out_d) v(inp_d) v(out_e) v(inp_e)
 tran 20n 60u 0 20n
 
 * last time |out - in| exceeded 10 mV, from the start of that case's vdd ramp
@@ -111,6 +132,14 @@ echo "settle_us = $&settle_us"
 let miss_d = abs(v(out_d) - v(inp_d)) gt 10m
 let settle_us = vecmax(time*miss_d)*1e6
 if miss_d[points - 1] = 1
+  let settle_us = run_us
+end
+echo "settle_us = $&settle_us"
+
+* Case e is timed from the start of the vdd_logic fall. An output already within 10 mV then reads 0.
+let miss_e = abs(v(out_e) - v(inp_e)) gt 10m
+let settle_us = max((vecmax(time*miss_e) - 30u)*1e6, 0)
+if miss_e[points - 1] = 1
   let settle_us = run_us
 end
 echo "settle_us = $&settle_us"

@@ -506,9 +506,29 @@ def test_noise_garbled(tmp_path, garble):
 START_DELAY = 2e-6
 
 
+def sigmoid(value):
+    return 1 / (1 + math.exp(-value))
+
+
+def logic_lost_settle(input_side, vdd=5.0, vdd_logic=1.8, loss=30e-6, fall=1e-6, tau=20e-9):
+    """Case e in us from the start of the vdd_logic fall. The stand-in's test mode lets go as its logic_ok falls,
+    so the working weight is 1 - logic_ok times the mode input's own sigmoid, and the output closes on the input
+    at that weight over tau, from 0 V until it is 10 mV short."""
+    target = vdd / 2 + input_side * (vdd / 2 - 0.5)
+    needed = tau * math.log(target / 0.01)
+    step = 1e-11
+    time, done = 0.0, 0.0
+    while done < needed:
+        logic = vdd_logic * max(1 - (time + step / 2) / fall, 0)
+        done += (1 - sigmoid((logic - 1) / 0.02) * sigmoid(logic / 2 / 0.02)) * step
+        time += step
+    return time * 1e6
+
+
 def startup_expected(needs_logic, input_side, vdd=5.0, vdd_logic=1.8):
-    """Settling of cases a to d in us: the last of vdd at 3 V, iref at 5 uA and (if needed) vdd_logic at 1 V,
-    then the start-up delay, then a 20 ns lag from 10 mV up to the input."""
+    """Settling of cases a to e in us. For a to d: the last of vdd at 3 V, iref at 5 uA and (if needed) vdd_logic
+    at 1 V, then the start-up delay, then a 20 ns lag from 10 mV up to the input. A cell that needs vdd_logic
+    never recovers in case e."""
     vdd_at = 3 / vdd * 1e-6
     logic_at = 1 / vdd_logic * 1e-6
     iref_at = 10.05e-6
@@ -526,23 +546,45 @@ def startup_expected(needs_logic, input_side, vdd=5.0, vdd_logic=1.8):
             result[case] = 60.0
         else:
             result[case] = (at + START_DELAY + tail - (5e-6 if case == "b" else 0)) * 1e6
-    return [result[case] for case in "abcd"]
+    result["e"] = 60.0 if needs_logic else logic_lost_settle(input_side, vdd, vdd_logic)
+    return [result[case] for case in "abcde"]
 
 
-@pytest.mark.parametrize("needs_logic, input_side", [(0, 1), (1, -1)])
+@pytest.mark.parametrize("needs_logic, input_side", [(0, 1), (0, -1), (1, -1)])
 def test_startup_each_case(tmp_path, needs_logic, input_side):
     """Case d (iref late) is slowest for a cell that needs vdd and iref. A cell that also needs vdd_logic is
-    slow in case a, and never starts in case c, which then reads the whole 60 us run."""
+    slow in case a, and never starts in case c or comes back in case e, which then read the whole 60 us run.
+    Case e reads about 0.5 us near either rail."""
     cell = courail(dut_start_delay=START_DELAY, dut_needs_logic=needs_logic)
     run = run_bench(tmp_path, "startup", cell, input_side=input_side)
     expected = startup_expected(needs_logic, input_side)
     assert run.figures("settle_us") == pytest.approx(expected, abs=0.03)
 
 
+@pytest.mark.parametrize("input_side", [-1, 1])
+def test_startup_mode_kept_without_logic(tmp_path, input_side):
+    """A test mode that stays latched once vdd_logic is lost leaves case e off its input for the rest of the run,
+    which fails the row. The other cases never assert a mode and are unchanged."""
+    cell = courail(dut_start_delay=START_DELAY, dut_mode_hold=1)
+    run = run_bench(tmp_path, "startup", cell, input_side=input_side)
+    settle = run.figures("settle_us")
+    assert settle[:4] == pytest.approx(startup_expected(0, input_side)[:4], abs=0.03)
+    assert settle[4] == 60
+    assert fails_row("startup.settle_us", settle[4])
+
+
+def test_startup_mode_that_follows(tmp_path):
+    """Where the mode's own pair still follows the input, the output is already within 10 mV when vdd_logic falls,
+    and case e reads 0, not a negative time."""
+    cell = courail(dut_start_delay=START_DELAY, dut_pair_n_min=0)
+    run = run_bench(tmp_path, "startup", cell, input_side=-1)
+    assert run.figures("settle_us")[4] == 0
+
+
 def test_startup_output_missing(tmp_path):
     """An output that never reaches its input reads the whole run in every case."""
     run = run_bench(tmp_path, "startup", courail(dut_rout="1T"), input_side=1)
-    assert run.figures("settle_us") == [60, 60, 60, 60]
+    assert run.figures("settle_us") == [60, 60, 60, 60, 60]
     assert fails_row("startup.settle_us", 60)
 
 

@@ -79,6 +79,7 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_vdd_min=3
 .param dut_iref_min=5u
 .param dut_needs_logic=0
+.param dut_mode_hold=0
 
 * supplies and the monitor pin
 .param dut_idd=300u
@@ -105,9 +106,18 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_margin_n_high=300m
 
 * test interface
+* With dut_mode_hold = 1 each pair's mode is latched and kept once vdd_logic is lost.
 blogic logic_ok vss v = 1/(1 + exp(-(v(vdd_logic,vss) - 1)/0.02))
-bn_dis n_dis vss v = v(logic_ok,vss)/(1 + exp(-(v(n_off,vss) - v(vdd_logic,vss)/2)/0.02))
-bp_dis p_dis vss v = v(logic_ok,vss)/(1 + exp(-(v(p_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bn_set n_set vss v = 1/(1 + exp(-(v(n_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bp_set p_set vss v = 1/(1 + exp(-(v(p_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bn_track vss n_held i = v(logic_ok,vss)*1m*(v(n_set,vss) - v(n_held,vss))
+bp_track vss p_held i = v(logic_ok,vss)*1m*(v(p_set,vss) - v(p_held,vss))
+cn_held n_held vss 1p
+cp_held p_held vss 1p
+rn_held n_held vss 1T noisy=0
+rp_held p_held vss 1T noisy=0
+bn_dis n_dis vss v = v(logic_ok,vss)*v(n_set,vss) + (1 - v(logic_ok,vss))*dut_mode_hold*v(n_held,vss)
+bp_dis p_dis vss v = v(logic_ok,vss)*v(p_set,vss) + (1 - v(logic_ok,vss))*dut_mode_hold*v(p_held,vss)
 bmon_on mon_on vss v = v(logic_ok,vss)/(1 + exp(-(v(bias_monitor,vss) - v(vdd_logic,vss)/2)/0.02))
 
 * reference current

@@ -42,38 +42,46 @@ vmid mid 0 {vdd/2}
 
 .control
 save v(inp) v(out0) v(out1) v(out2)
-+ @m.xdut.xin_n.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xin_p.xmt.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xpmos.xin_n.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xpmos.xin_p.xmt.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xnmos.xin_n.xmt.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xnmos.xin_p.xmt.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(xdut.xin_n.sa) v(xdut.xin_n.sb) v(xdut.xin_n.da) v(xdut.xin_n.db) v(xdut.xin_n.tail)
++ v(xdut.xin_p.sa) v(xdut.xin_p.sb) v(xdut.xin_p.tail)
++ v(xpmos.xin_n.sa) v(xpmos.xin_n.sb) v(xpmos.xin_n.da) v(xpmos.xin_n.db) v(xpmos.xin_n.tail)
++ v(xpmos.xin_p.sa) v(xpmos.xin_p.sb) v(xpmos.xin_p.tail)
++ v(xnmos.xin_n.sa) v(xnmos.xin_n.sb) v(xnmos.xin_n.da) v(xnmos.xin_n.db) v(xnmos.xin_n.tail)
++ v(xnmos.xin_p.sa) v(xnmos.xin_p.sb) v(xnmos.xin_p.tail)
 tran 20n 40u uic
+linearize
 
-* tail currents and errors over the last 5 us
-let tn0 = abs(@m.xdut.xin_n.xmt.msky130_fd_pr__nfet_g5v0d10v5[id])
-let tp0 = abs(@m.xdut.xin_p.xmt.msky130_fd_pr__pfet_g5v0d10v5[id])
-let tn1 = abs(@m.xpmos.xin_n.xmt.msky130_fd_pr__nfet_g5v0d10v5[id])
-let tp1 = abs(@m.xpmos.xin_p.xmt.msky130_fd_pr__pfet_g5v0d10v5[id])
-let tn2 = abs(@m.xnmos.xin_n.xmt.msky130_fd_pr__nfet_g5v0d10v5[id])
-let tp2 = abs(@m.xnmos.xin_p.xmt.msky130_fd_pr__pfet_g5v0d10v5[id])
-meas tran tail_n_normal avg tn0 from=35u to=40u
-meas tran tail_p_normal avg tp0 from=35u to=40u
-meas tran tail_n_pmos_only avg tn1 from=35u to=40u
-meas tran tail_p_pmos_only avg tp1 from=35u to=40u
-meas tran tail_n_nmos_only avg tn2 from=35u to=40u
-meas tran tail_p_nmos_only avg tp2 from=35u to=40u
-let err1 = abs(v(out1) - v(inp))
-let err2 = abs(v(out2) - v(inp))
-meas tran err_pmos_only max err1 from=35u to=40u
-meas tran err_nmos_only max err2 from=35u to=40u
+* averages over the last 5 us
+let late = (time ge 35u)/mean(time ge 35u)
+
+* Pair currents from the drops across the source resistors, each as a ratio to the signal pair's drop in
+* normal mode, so the resistor's value cancels. The NMOS steering pair's resistors are the longer ones (Rd
+* above Rs), so adding their drops at Rs's scale overstates its current and both figures are upper bounds.
+let n_normal = mean((v(xdut.xin_n.sa) + v(xdut.xin_n.sb) - 2*v(xdut.xin_n.tail))*late)
+let p_normal = mean((2*v(xdut.xin_p.tail) - v(xdut.xin_p.sa) - v(xdut.xin_p.sb))*late)
+
+* disabled pair, all drops in its own test mode
+let n_off = mean((abs(v(xpmos.xin_n.sa) - v(xpmos.xin_n.tail)) + abs(v(xpmos.xin_n.sb) - v(xpmos.xin_n.tail))
++ + abs(v(xpmos.xin_n.da) - v(xpmos.xin_n.tail)) + abs(v(xpmos.xin_n.db) - v(xpmos.xin_n.tail)))*late)
+let p_off = mean((abs(v(xnmos.xin_p.tail) - v(xnmos.xin_p.sa)) + abs(v(xnmos.xin_p.tail) - v(xnmos.xin_p.sb)))*late)
+
+* working pair, change of each drop from normal mode
+let n_keep = mean((abs(v(xnmos.xin_n.sa) - v(xnmos.xin_n.tail) - v(xdut.xin_n.sa) + v(xdut.xin_n.tail))
++ + abs(v(xnmos.xin_n.sb) - v(xnmos.xin_n.tail) - v(xdut.xin_n.sb) + v(xdut.xin_n.tail))
++ + abs(v(xnmos.xin_n.da) - v(xnmos.xin_n.tail) - v(xdut.xin_n.da) + v(xdut.xin_n.tail))
++ + abs(v(xnmos.xin_n.db) - v(xnmos.xin_n.tail) - v(xdut.xin_n.db) + v(xdut.xin_n.tail)))*late)
+let p_keep = mean((abs(v(xpmos.xin_p.sa) - v(xpmos.xin_p.tail) - v(xdut.xin_p.sa) + v(xdut.xin_p.tail))
++ + abs(v(xpmos.xin_p.sb) - v(xpmos.xin_p.tail) - v(xdut.xin_p.sb) + v(xdut.xin_p.tail)))*late)
+
+* output errors
+let err_pmos_only = vecmax(abs(v(out1) - v(inp))*(time ge 35u))
+let err_nmos_only = vecmax(abs(v(out2) - v(inp))*(time ge 35u))
 
 * disabled tail as a share of normal, working tail change, worst of both modes
-* max() leaves the figure unset when either mode's device is missing, where an if would quietly keep the other.
-let off_n = 100 * tail_n_pmos_only / tail_n_normal
-let off_p = 100 * tail_p_nmos_only / tail_p_normal
-let off_worst = max(off_n, off_p)
-let keep_p = 100 * abs(tail_p_pmos_only - tail_p_normal) / tail_p_normal
-let keep_n = 100 * abs(tail_n_nmos_only - tail_n_normal) / tail_n_normal
-let keep_worst = max(keep_p, keep_n)
-let err_worst = 1000 * max(err_pmos_only, err_nmos_only)
+* max() leaves the figure unset when either pair's nets are missing, where an if would quietly keep the other.
+let off_worst = 100*max(n_off/n_normal, p_off/p_normal)
+let keep_worst = 100*max(n_keep/n_normal, p_keep/p_normal)
+let err_worst = 1000*max(err_pmos_only, err_nmos_only)
 echo "disabled_tail_pct = $&off_worst"
 echo "working_tail_change_pct = $&keep_worst"
 echo "mode_error_mv = $&err_worst"

@@ -42,8 +42,6 @@ cl2 out2 0 20p
 
 .control
 save all
-+ @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-+ @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 + @m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xpmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xnmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xnmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -52,29 +50,30 @@ save all
 let vmid = vddc / 2
 alter vin dc = vmid
 op
-let marg_p_mid = @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let marg_n_mid = @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+* Vds of the output-branch cascodes from the summing stage's port nets, which stay readable once it is drawn
+let vds_p_mid = v(xdut.fold_top_b) - v(xdut.gate_p)
+let vds_n_mid = v(xdut.gate_n) - v(xdut.fold_bot_b)
 let ip_mid = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
 let in_mid = abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])
 let iq_mid = (ip_mid + in_mid) / 2
 set iq_mid = "$&iq_mid"
 set ip_mid = "$&ip_mid"
 set in_mid = "$&in_mid"
-set marg_p_mid = "$&marg_p_mid"
-set marg_n_mid = "$&marg_n_mid"
+set vds_p_mid = "$&vds_p_mid"
+set vds_n_mid = "$&vds_n_mid"
 
 * vdd - 0.5 V
 let vhigh = vddc - 0.5
 alter vin dc = vhigh
 op
-let marg_p_high = @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vds] - @m.xdut.xsum.xm5b.msky130_fd_pr__pfet_g5v0d10v5[vdsat]
-let marg_n_high = @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsum.xm6b.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let vds_p_high = v(xdut.fold_top_b) - v(xdut.gate_p)
+let vds_n_high = v(xdut.gate_n) - v(xdut.fold_bot_b)
 let ip_high = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
 let in_high = abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])
 set ip_high = "$&ip_high"
 set in_high = "$&in_high"
-set marg_p_high = "$&marg_p_high"
-set marg_n_high = "$&marg_n_high"
+set vds_p_high = "$&vds_p_high"
+set vds_n_high = "$&vds_n_high"
 
 * quiescent current over the input range and in the test modes
 let vtop = vddc - 0.2
@@ -91,14 +90,14 @@ let dev_pmos = 100 * abs(iq_pmos_only - $iq_mid) / $iq_mid
 let dev_nmos = 100 * abs(iq_nmos_only - $iq_mid) / $iq_mid
 * max() and min() leave a figure unset when either input is missing, where an if would keep the other
 let dev_test = max(dev_pmos, dev_nmos)
-let cas_p = 1000 * min($marg_p_mid, $marg_p_high)
-let cas_n = 1000 * min($marg_n_mid, $marg_n_high)
+let cas_p = 1000 * min($vds_p_mid, $vds_p_high)
+let cas_n = 1000 * min($vds_n_mid, $vds_n_high)
 let ip_mid_ua = 1e6 * $ip_mid
 let in_mid_ua = 1e6 * $in_mid
 let ip_high_ua = 1e6 * $ip_high
 let in_high_ua = 1e6 * $in_high
-echo "cascode_p_margin_mv = $&cas_p"
-echo "cascode_n_margin_mv = $&cas_n"
+echo "cascode_p_vds_mv = $&cas_p"
+echo "cascode_n_vds_mv = $&cas_n"
 echo "iout_p_mid_ua = $&ip_mid_ua"
 echo "iout_n_mid_ua = $&in_mid_ua"
 echo "iout_p_high_ua = $&ip_high_ua"

@@ -139,7 +139,7 @@ FIGURES = {
     "noise": ["noise_10khz_nv", "noise_10hz_nv"],
     "offset_n": ["offset_mv"],
     "offset_p": ["offset_mv"],
-    "operating_point": ["cascode_p_margin_mv", "cascode_n_margin_mv", "iout_p_mid_ua", "iout_n_mid_ua",
+    "operating_point": ["cascode_p_vds_mv", "cascode_n_vds_mv", "iout_p_mid_ua", "iout_n_mid_ua",
                         "iout_p_high_ua", "iout_n_high_ua", "iq_deviation_pct", "iq_test_mode_deviation_pct"],
     "startup": ["settle_us"],
     "step_n_only": ["settle_us", "overshoot_pct"],
@@ -614,10 +614,21 @@ def test_mode_check_tails_off(tmp_path):
     assert fails_row("mode_check.disabled_tail_pct", share)
 
 
-def test_mode_check_pmos_tail_missing(tmp_path):
-    """Without the PMOS tail device the tail figures are not numbers, and the mode error is still read."""
+@pytest.mark.parametrize("steer", [0.3, 0.6])
+def test_mode_check_steering_pair_counts(tmp_path, steer):
+    """A steering pair that carries part of the NMOS tail through resistors 3.5 times Rs adds its drops to the
+    disabled share and the working change, at Rs's scale, so both read above the true 0.8 % and 2 %."""
+    cell = courail(dut_steer_n=steer, dut_off_share_n=0.008, dut_tail_change_n=0.02)
+    run = run_bench(tmp_path, "mode_check", cell)
+    scale = (1 - steer + 3.5 * steer) / (1 - steer)
+    assert run.figure("disabled_tail_pct") == pytest.approx(0.8 * scale, rel=1e-3)
+    assert run.figure("working_tail_change_pct") == pytest.approx(2 * scale, rel=1e-3)
+
+
+def test_mode_check_pmos_pair_missing(tmp_path):
+    """Without the PMOS pair's labelled nets the tail figures are not numbers, and the mode error is still read."""
     run = run_bench(tmp_path, "mode_check", without_line(courail(), "xin_p"))
-    assert any("no such vector" in line for line in run.errors())
+    assert any("xin_p" in line for line in run.errors())
     assert math.isnan(run.figure("disabled_tail_pct"))
     assert math.isnan(run.figure("working_tail_change_pct"))
     assert run.figure("mode_error_mv") == pytest.approx(0, abs=0.01)
@@ -634,14 +645,23 @@ def iq_at(volts, slope_p, slope_n, curve, vdd=5.0):
 
 
 @pytest.mark.parametrize("order", ["mid_worse_n", "mid_worse_p"])
-def test_operating_point_cascode_margins(tmp_path, order):
-    """Each cascode's margin is the worse of mid-supply and vdd - 0.5 V, whichever point that is."""
-    p_mid, p_high, n_mid, n_high = (0.35, 0.12, 0.08, 0.25) if order == "mid_worse_n" else (0.12, 0.35, 0.25, 0.08)
-    cell = courail(dut_margin_p_mid=p_mid, dut_margin_p_high=p_high, dut_margin_n_mid=n_mid,
-                   dut_margin_n_high=n_high)
+def test_operating_point_cascode_vds(tmp_path, order):
+    """Each cascode's Vds is the lower of mid-supply and vdd - 0.5 V, whichever point that is, positive for both
+    the PMOS (fold_top_b above gate_p) and the NMOS (gate_n above fold_bot_b)."""
+    p_mid, p_high, n_mid, n_high = (0.35, 0.21, 0.16, 0.25) if order == "mid_worse_n" else (0.21, 0.35, 0.25, 0.16)
+    cell = courail(dut_cas_p_mid=p_mid, dut_cas_p_high=p_high, dut_cas_n_mid=n_mid, dut_cas_n_high=n_high)
     run = run_bench(tmp_path, "operating_point", cell)
-    assert run.figure("cascode_p_margin_mv") == pytest.approx(120, abs=0.1)
-    assert run.figure("cascode_n_margin_mv") == pytest.approx(80, abs=0.1)
+    assert run.figure("cascode_p_vds_mv") == pytest.approx(210, abs=0.1)
+    assert run.figure("cascode_n_vds_mv") == pytest.approx(160, abs=0.1)
+
+
+def test_operating_point_cascode_short_of_vdsat(tmp_path):
+    """Cascodes left 120 mV and 100 mV, below the largest Vdsat plus 50 mV, fail their rows."""
+    cell = courail(dut_cas_p_mid=0.12, dut_cas_p_high=0.3, dut_cas_n_mid=0.3, dut_cas_n_high=0.1)
+    run = run_bench(tmp_path, "operating_point", cell)
+    for name, volts in (("cascode_p_vds_mv", 120), ("cascode_n_vds_mv", 100)):
+        assert run.figure(name) == pytest.approx(volts, abs=0.1), name
+        assert fails_row(f"operating_point.{name}", run.figure(name)), name
 
 
 @pytest.mark.parametrize("slope_p, slope_n", [(0.1, -0.05), (-0.1, 0.05)])
@@ -676,11 +696,15 @@ def test_operating_point_output_stage_off(tmp_path):
         assert fails_row(f"operating_point.{name}", run.figure(name)), name
 
 
-def test_operating_point_cascodes_missing(tmp_path):
-    """Without the summing stage's cascodes the margins are not numbers, and the currents are still read."""
-    run = run_bench(tmp_path, "operating_point", without_line(courail(), "xsum"))
-    assert math.isnan(run.figure("cascode_p_margin_mv"))
-    assert math.isnan(run.figure("cascode_n_margin_mv"))
+@pytest.mark.parametrize("missing, read", [("bcas_p", "cascode_n_vds_mv"), ("bcas_n", "cascode_p_vds_mv")])
+def test_operating_point_cascode_net_missing(tmp_path, missing, read):
+    """Without gate_p (or gate_n) that cascode's Vds is not a number and fails its row, while the other cascode
+    and the currents are still read."""
+    run = run_bench(tmp_path, "operating_point", without_line(courail(), missing))
+    lost = ({"cascode_p_vds_mv", "cascode_n_vds_mv"} - {read}).pop()
+    assert math.isnan(run.figure(lost))
+    assert fails_row(f"operating_point.{lost}", run.figure(lost))
+    assert run.figure(read) == pytest.approx(300, abs=0.1)
     assert run.figure("iout_p_mid_ua") == pytest.approx(200, abs=0.01)
 
 

@@ -1,8 +1,8 @@
-* courail stand-in for the bench tests: behavioural buffer with known figures, and probe devices at the real paths
+* courail stand-in for the bench tests: behavioural buffer with known figures, labelled nets and output devices
+* at the real paths
 
 * probe devices
-* The PMOS probe holds an n-type level-1 element on purpose. It then reports vds, vdsat and id positive, as the
-* kit's BSIM4 PMOS does, whereas a p-type level-1 element reports a negative vdsat.
+* The PMOS probe holds an n-type level-1 element on purpose, so a gate drive above vss sets either probe's current.
 .subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
 msky130_fd_pr__nfet_g5v0d10v5 d g s b probe_mos l=1u w=10u
 .ends sky130_fd_pr__nfet_g5v0d10v5
@@ -13,27 +13,21 @@ msky130_fd_pr__pfet_g5v0d10v5 d g s b probe_mos l=1u w=10u
 
 .model probe_mos nmos level=1 vto=0.8 kp=100u lambda=0
 
-* input pair tails
-.subckt probe_tail_n gate_drive vss
-egate gate vss gate_drive vss 1
-vdrain drain vss 2.5
-xmt drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5
-.ends probe_tail_n
+* input pairs, as drops across their source resistors for a tail current given in volts (1 V for 1 A)
+* The tail sits at vss, so each drop is exact however small.
+.subckt pair_n current vss rs=2k rd=7k steer=0
+vtail tail vss 0
+bsa sa tail v = v(current,vss)*(1 - steer)/2*rs
+bsb sb tail v = v(current,vss)*(1 - steer)/2*rs
+bda da tail v = v(current,vss)*steer/2*rd
+bdb db tail v = v(current,vss)*steer/2*rd
+.ends pair_n
 
-.subckt probe_tail_p gate_drive vss
-egate gate vss gate_drive vss 1
-vdrain drain vss 2.5
-xmt drain gate vss vss sky130_fd_pr__pfet_g5v0d10v5
-.ends probe_tail_p
-
-* output-branch cascodes
-.subckt probe_summing gate_drive drain_p_drive drain_n_drive vss
-egate gate vss gate_drive vss 1
-edrain_p drain_p vss drain_p_drive vss 1
-edrain_n drain_n vss drain_n_drive vss 1
-xm5b drain_p gate vss vss sky130_fd_pr__pfet_g5v0d10v5
-xm6b drain_n gate vss vss sky130_fd_pr__nfet_g5v0d10v5
-.ends probe_summing
+.subckt pair_p current vss rs=2k
+vtail tail vss 0
+bsa tail sa v = v(current,vss)/2*rs
+bsb tail sb v = v(current,vss)/2*rs
+.ends pair_p
 
 * output devices
 .subckt probe_output gate_p_drive gate_n_drive vss
@@ -88,22 +82,23 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_leak_low=0
 .param dut_leak_absent=0
 
-* probed operating point
+* operating point
 .param dut_tail=100u
 .param dut_off_share_n=0
 .param dut_off_share_p=0
 .param dut_tail_change_n=0
 .param dut_tail_change_p=0
+.param dut_steer_n=0
 .param dut_iq=200u
 .param dut_iq_slope_p=0
 .param dut_iq_slope_n=0
 .param dut_iq_curve=0
 .param dut_iq_change_pmos_only=0
 .param dut_iq_change_nmos_only=0
-.param dut_margin_p_mid=300m
-.param dut_margin_p_high=300m
-.param dut_margin_n_mid=300m
-.param dut_margin_n_high=300m
+.param dut_cas_p_mid=300m
+.param dut_cas_p_high=300m
+.param dut_cas_n_mid=300m
+.param dut_cas_n_high=300m
 
 * test interface
 * With dut_mode_hold = 1 each pair's mode is latched and kept once vdd_logic is lost.
@@ -179,21 +174,20 @@ bmonitor ibias_out vss i = (v(mon_on,vss)*dut_imon + (1 - v(mon_on,vss))*(v(logi
 * The benches may leave the pin open, and 1 TOhm keeps its node defined at 1.5 pA.
 rmonitor_floor ibias_out vss 1T noisy=0
 
-* Probe gates are set so that a level-1 device with beta = 1 mA/V2 and vto = 0.8 V carries the wanted current.
-btail_n tail_n_gate vss v = 0.8 + sqrt(2000*max(dut_tail*(v(n_dis,vss)*dut_off_share_n
-+ + (1 - v(n_dis,vss))*(1 + v(p_dis,vss)*dut_tail_change_n)), 1e-18))
-btail_p tail_p_gate vss v = 0.8 + sqrt(2000*max(dut_tail*(v(p_dis,vss)*dut_off_share_p
-+ + (1 - v(p_dis,vss))*(1 + v(n_dis,vss)*dut_tail_change_p)), 1e-18))
-xin_n tail_n_gate vss probe_tail_n
-xin_p tail_p_gate vss probe_tail_p
+* tail currents in each mode, with dut_steer_n of the NMOS tail in the steering pair
+btail_n tail_n vss v = max(dut_tail*(v(n_dis,vss)*dut_off_share_n
++ + (1 - v(n_dis,vss))*(1 + v(p_dis,vss)*dut_tail_change_n)), 1e-18)
+btail_p tail_p vss v = max(dut_tail*(v(p_dis,vss)*dut_off_share_p
++ + (1 - v(p_dis,vss))*(1 + v(n_dis,vss)*dut_tail_change_p)), 1e-18)
+xin_n tail_n vss pair_n steer={dut_steer_n}
+xin_p tail_p vss pair_p
 
-* cascodes at 0.3 V overdrive, margin interpolated between mid-supply and vdd - 0.5 V
-bcas_gate cas_gate vss v = 1.1
-bcas_p cas_p_drain vss v = 0.3 + dut_margin_p_mid + (dut_margin_p_high - dut_margin_p_mid)
-+ *(v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
-bcas_n cas_n_drain vss v = 0.3 + dut_margin_n_mid + (dut_margin_n_high - dut_margin_n_mid)
-+ *(v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
-xsum cas_gate cas_p_drain cas_n_drain vss probe_summing
+* output-branch cascodes on the summing stage's port nets, Vds interpolated between mid-supply and vdd - 0.5 V
+bside side vss v = (v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
+bfold_top fold_top_b vss v = v(vdd,vss) - 0.3
+bcas_p gate_p fold_top_b v = -(dut_cas_p_mid + (dut_cas_p_high - dut_cas_p_mid)*v(side,vss))
+bfold_bot fold_bot_b vss v = 0.3
+bcas_n gate_n fold_bot_b v = dut_cas_n_mid + (dut_cas_n_high - dut_cas_n_mid)*v(side,vss)
 
 * output quiescent currents over the input range and in the test modes
 bshift shift vss v = v(inp,vss) - v(vdd,vss)/2

@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
 
-.PHONY: all netlist test clean
+.PHONY: all netlist test offsets-200 clean
 
 all: netlist
 	@for bench in $(MAIN_BENCHES); do \
@@ -33,6 +33,12 @@ test: netlist
 	python3 -m pytest -q tests || status=1; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# Offset sigma of each pair over 200 mismatch samples at typical. It runs outside CI, because it takes far
+# longer than the 30-sample rows.
+offsets-200: netlist
+	signoff sim -j 2 --out build/signoff/offsets-200 --corner typical --samples 200 \
+	  signoff/courail.toml offset_n offset_p
 
 clean:
 	rm -rf build spec

@@ -46,8 +46,9 @@ rows are open. `signoff/pending` lists every open row and part with its reason, 
 ## Use
 
 ```
-make        # netlists the leaves and runs the main benches at typical, printing their figures
-make test   # what CI runs: every configuration in signoff/ through signoff run, then the bench tests
+make              # netlists the leaves and runs the main benches at typical, printing their figures
+make test         # what CI runs: every configuration in signoff/ through signoff run, then the bench tests
+make offsets-200  # offset sigma of each pair over 200 mismatch samples at typical, outside CI
 ```
 
 The project needs the `signoff` command, ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`

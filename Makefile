@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
 
-.PHONY: all netlist layout test clean
+.PHONY: all netlist layout test offsets-200 clean
 
 all: netlist
 	@for bench in $(MAIN_BENCHES); do \
@@ -43,6 +43,11 @@ test: netlist layout
 	python3 -m pytest -q tests || status=1; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
+
+# Offset sigma of each pair over 200 mismatch samples at typical, outside CI (about 3 minutes on two cores)
+offsets-200: netlist
+	signoff sim -j 2 --out build/signoff/offsets-200 --corner typical --samples 200 \
+	  signoff/courail.toml offset_n offset_p
 
 clean:
 	rm -rf build spec

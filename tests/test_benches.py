@@ -133,17 +133,18 @@ FIGURES = {
     "dc_sweep": ["error_span_mv"],
     "follow": ["error_mv"],
     "level_shifter": ["rise_delay_ns", "fall_delay_ns", "out_rest_v", "out_low_v", "outb_low_v"],
-    "loop": ["ugbw_mhz", "phase_margin_deg"],
+    "level_shifter_rest": ["out_rest_v", "outb_rest_v"],
+    "loop": ["ugbw_mhz", "phase_margin_deg", "phase_1hz_deg"],
     "mode_check": ["disabled_tail_pct", "working_tail_change_pct", "mode_error_mv"],
     "noise": ["noise_10khz_nv", "noise_10hz_nv"],
     "offset_n": ["offset_mv"],
     "offset_p": ["offset_mv"],
-    "operating_point": ["cascode_p_margin_mv", "cascode_n_margin_mv", "iout_p_mid_ua", "iout_n_mid_ua",
+    "operating_point": ["cascode_p_vds_mv", "cascode_n_vds_mv", "iout_p_mid_ua", "iout_n_mid_ua",
                         "iout_p_high_ua", "iout_n_high_ua", "iq_deviation_pct", "iq_test_mode_deviation_pct"],
     "startup": ["settle_us"],
-    "step_n_only": ["settle_us"],
-    "step_normal": ["settle_us"],
-    "step_p_only": ["settle_us"],
+    "step_n_only": ["settle_us", "overshoot_pct"],
+    "step_normal": ["settle_us", "overshoot_pct"],
+    "step_p_only": ["settle_us", "overshoot_pct"],
     "supply_current": ["idd_ua"],
     "swing": ["rail_gap_mv"],
 }
@@ -157,7 +158,7 @@ def test_every_bench_is_covered():
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_missing_cell_stops_the_bench(tmp_path, bench):
     """With no cell to include, ngspice exits non-zero and prints none of the bench's figures."""
-    include = "build/netlist/level_shifter.spice" if bench == "level_shifter" else "cells/courail.spice"
+    include = "build/netlist/level_shifter.spice" if bench.startswith("level_shifter") else "cells/courail.spice"
     run = run_bench(tmp_path, bench, "* no cell", input_side=0, include=include)
     assert run.returncode != 0
     for name in FIGURES[bench]:
@@ -288,22 +289,81 @@ def test_step_settle_each_edge(tmp_path, bench, rise_tau, fall_tau):
     assert run.figure("settle_us") == pytest.approx(max(rise, fall), abs=0.01)
 
 
+def ramp_overshoot_pct(gbw, pole2, ramp=10e-9):
+    """Overshoot in percent of a unity-gain loop with an integrator of gain-bandwidth gbw and a second pole,
+    driven by a 10 ns ramp: the second-order step response averaged over the ramp, at its first peak."""
+    wn = 2 * math.pi * math.sqrt(gbw * pole2)
+    zeta = 2 * math.pi * pole2 / (2 * wn)
+    sigma, wd = zeta * wn, wn * math.sqrt(1 - zeta ** 2)
+    pole = complex(-sigma, wd)
+
+    def area(time):
+        if time <= 0:
+            return 0.0
+        rest = (cmath.exp(pole * time) - 1) / pole
+        return time - rest.real - sigma / wd * rest.imag
+
+    def output(time):
+        return (area(time) - area(time - ramp)) / ramp
+
+    low, high = 0.5 * math.pi / wd, 1.5 * math.pi / wd + ramp
+    for _ in range(200):
+        left, right = low + (high - low) / 3, high - (high - low) / 3
+        low, high = (left, high) if output(left) < output(right) else (low, right)
+    return 100 * (output(low) - 1)
+
+
+# 2 MHz gain-bandwidth; a second pole at 2 MHz gives damping 0.5, at 2.88 MHz damping 0.6
+OVERSHOOT_GBW = 2e6
+
+
+@pytest.mark.parametrize("bench", STEP_BENCHES)
+@pytest.mark.parametrize("rise_pole, fall_pole", [(2e6, 2.88e6), (2.88e6, 2e6)])
+def test_step_overshoot_each_edge(tmp_path, bench, rise_pole, fall_pole):
+    """About 16.3 % on one edge and 9.5 % on the other: each edge reads its own, and overshoot_pct the larger.
+    The stand-in's second pole moves at 25 us, between the benches' edges at 20 us and 30 us."""
+    cell = courail(dut_cint=1e-3 / (2 * math.pi * OVERSHOOT_GBW), dut_pole2=rise_pole, dut_pole2_late=fall_pole,
+                   dut_late_after="25u")
+    run = run_bench(tmp_path, bench, cell)
+    rise, fall = ramp_overshoot_pct(OVERSHOOT_GBW, rise_pole), ramp_overshoot_pct(OVERSHOOT_GBW, fall_pole)
+    assert run.figure("overshoot_rise_pct") == pytest.approx(rise, abs=0.1)
+    assert run.figure("overshoot_fall_pct") == pytest.approx(fall, abs=0.1)
+    assert run.figure("overshoot_pct") == pytest.approx(max(rise, fall), abs=0.1)
+    assert fails_row(f"{bench}.overshoot_pct", run.figure("overshoot_pct"))
+
+
+@pytest.mark.parametrize("bench", STEP_BENCHES)
+def test_step_overshoot_first_order(tmp_path, bench):
+    """A first-order loop does not overshoot, and passes the overshoot row."""
+    run = run_bench(tmp_path, bench, courail())
+    assert run.figure("overshoot_pct") == pytest.approx(0, abs=0.01)
+    assert not fails_row(f"{bench}.overshoot_pct", run.figure("overshoot_pct"))
+
+
 @pytest.mark.parametrize("bench", STEP_BENCHES)
 def test_step_output_missing(tmp_path, bench):
-    """An output that never reaches its input takes the whole 10 us hold time, which fails its row."""
+    """An output that never reaches its input takes the whole 10 us hold time and the whole step as overshoot,
+    which fail their rows."""
     run = run_bench(tmp_path, bench, courail(dut_rout="1T"))
     assert run.figure("settle_us") == 10
     assert fails_row(f"{bench}.settle_us", 10)
+    for name in ("overshoot_rise_pct", "overshoot_fall_pct", "overshoot_pct"):
+        assert run.figure(name) == 100, name
+    assert fails_row(f"{bench}.overshoot_pct", 100)
 
 
 # loop
 
-def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, bump=0.0, bump_freq=20e6, bump_q=2.0):
-    """The stand-in's open-loop gain: integrator with finite gain, second pole, band-pass bump."""
+def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, bump=0.0, bump_freq=20e6, bump_q=2.0,
+              rout=1e-3, cin=0.0):
+    """The stand-in's loop gain: integrator with finite gain, second pole, band-pass bump, then its output
+    resistance into the bench's 20 pF || 10 kOhm and the capacitance on inn."""
     s = 2j * math.pi * frequency
     w0 = 2 * math.pi * bump_freq
     band_pass = (s / (bump_q * w0)) / (1 + s / (bump_q * w0) + (s / w0) ** 2)
-    return gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) * (1 + bump * band_pass)
+    load = 1 / (1 / 10e3 + s * (20e-12 + cin))
+    return (gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) * (1 + bump * band_pass)
+            * load / (rout + load))
 
 
 def falling_crossings(**model):
@@ -371,6 +431,34 @@ def test_loop_input_side(tmp_path):
     assert bottom.figure("ugbw_mhz") == 0
 
 
+def test_loop_keeps_the_input_load(tmp_path):
+    """With 1 kOhm of output resistance, 20 pF on inn forms a pole with the load. The bench reads the loop gain with
+    that capacitance on out, about 12 degrees below what a break that drives inn from a source would read."""
+    model = {"cint": 1e-3 / (2 * math.pi * 5e6), "pole2": 20e6, "rout": 1e3}
+    (ugbw, margin), = falling_crossings(**model, cin=20e-12)
+    (_, unloaded), = falling_crossings(**model)
+    assert unloaded - margin > 10
+    run = run_bench(tmp_path, "loop", loop_cell({**model, "cin": 20e-12}), input_side=0)
+    assert run.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
+    assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+
+
+@pytest.mark.parametrize("gain", [1e6, -8e4], ids=["right_sign", "rhp_pole"])
+def test_loop_phase_at_1hz(tmp_path, gain):
+    """An integrator with a DC gain of 1e6 lags about 7 degrees at 1 Hz and passes the sign row. A DC gain of -8e4
+    puts a right-half-plane pole near 100 Hz, about -179.4 degrees at 1 Hz, which fails it, while the loop
+    still closes stably at its crossing."""
+    model = {"gain": gain}
+    expected = math.degrees(cmath.phase(loop_gain(1.0, **model)))
+    (ugbw, margin), = falling_crossings(**model)
+    run = run_bench(tmp_path, "loop", loop_cell(model), input_side=0)
+    phase = run.figure("phase_1hz_deg")
+    assert phase == pytest.approx(expected, abs=0.05)
+    assert fails_row("loop.phase_1hz_deg", phase) == (gain < 0)
+    assert run.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
+    assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+
+
 @pytest.mark.parametrize("garble", [{"dut_polarity": -1}, {"dut_rout": "1T"}], ids=["inverted", "output_missing"])
 def test_loop_garbled(tmp_path, garble):
     """Positive feedback, or no output, prints 0 for both figures, which fails both rows."""
@@ -418,9 +506,29 @@ def test_noise_garbled(tmp_path, garble):
 START_DELAY = 2e-6
 
 
+def sigmoid(value):
+    return 1 / (1 + math.exp(-value))
+
+
+def logic_lost_settle(input_side, vdd=5.0, vdd_logic=1.8, loss=30e-6, fall=1e-6, tau=20e-9):
+    """Case e in us from the start of the vdd_logic fall. The stand-in's test mode lets go as its logic_ok falls,
+    so the working weight is 1 - logic_ok times the mode input's own sigmoid, and the output closes on the input
+    at that weight over tau, from 0 V until it is 10 mV short."""
+    target = vdd / 2 + input_side * (vdd / 2 - 0.5)
+    needed = tau * math.log(target / 0.01)
+    step = 1e-11
+    time, done = 0.0, 0.0
+    while done < needed:
+        logic = vdd_logic * max(1 - (time + step / 2) / fall, 0)
+        done += (1 - sigmoid((logic - 1) / 0.02) * sigmoid(logic / 2 / 0.02)) * step
+        time += step
+    return time * 1e6
+
+
 def startup_expected(needs_logic, input_side, vdd=5.0, vdd_logic=1.8):
-    """Settling of cases a to d in us: the last of vdd at 3 V, iref at 5 uA and (if needed) vdd_logic at 1 V,
-    then the start-up delay, then a 20 ns lag from 10 mV up to the input."""
+    """Settling of cases a to e in us. For a to d: the last of vdd at 3 V, iref at 5 uA and (if needed) vdd_logic
+    at 1 V, then the start-up delay, then a 20 ns lag from 10 mV up to the input. A cell that needs vdd_logic
+    never recovers in case e."""
     vdd_at = 3 / vdd * 1e-6
     logic_at = 1 / vdd_logic * 1e-6
     iref_at = 10.05e-6
@@ -438,23 +546,45 @@ def startup_expected(needs_logic, input_side, vdd=5.0, vdd_logic=1.8):
             result[case] = 60.0
         else:
             result[case] = (at + START_DELAY + tail - (5e-6 if case == "b" else 0)) * 1e6
-    return [result[case] for case in "abcd"]
+    result["e"] = 60.0 if needs_logic else logic_lost_settle(input_side, vdd, vdd_logic)
+    return [result[case] for case in "abcde"]
 
 
-@pytest.mark.parametrize("needs_logic, input_side", [(0, 1), (1, -1)])
+@pytest.mark.parametrize("needs_logic, input_side", [(0, 1), (0, -1), (1, -1)])
 def test_startup_each_case(tmp_path, needs_logic, input_side):
     """Case d (iref late) is slowest for a cell that needs vdd and iref. A cell that also needs vdd_logic is
-    slow in case a, and never starts in case c, which then reads the whole 60 us run."""
+    slow in case a, and never starts in case c or comes back in case e, which then read the whole 60 us run.
+    Case e reads about 0.5 us near either rail."""
     cell = courail(dut_start_delay=START_DELAY, dut_needs_logic=needs_logic)
     run = run_bench(tmp_path, "startup", cell, input_side=input_side)
     expected = startup_expected(needs_logic, input_side)
     assert run.figures("settle_us") == pytest.approx(expected, abs=0.03)
 
 
+@pytest.mark.parametrize("input_side", [-1, 1])
+def test_startup_mode_kept_without_logic(tmp_path, input_side):
+    """A test mode that stays latched once vdd_logic is lost leaves case e off its input for the rest of the run,
+    which fails the row. The other cases never assert a mode and are unchanged."""
+    cell = courail(dut_start_delay=START_DELAY, dut_mode_hold=1)
+    run = run_bench(tmp_path, "startup", cell, input_side=input_side)
+    settle = run.figures("settle_us")
+    assert settle[:4] == pytest.approx(startup_expected(0, input_side)[:4], abs=0.03)
+    assert settle[4] == 60
+    assert fails_row("startup.settle_us", settle[4])
+
+
+def test_startup_mode_that_follows(tmp_path):
+    """Where the mode's own pair still follows the input, the output is already within 10 mV when vdd_logic falls,
+    and case e reads 0, not a negative time."""
+    cell = courail(dut_start_delay=START_DELAY, dut_pair_n_min=0)
+    run = run_bench(tmp_path, "startup", cell, input_side=-1)
+    assert run.figures("settle_us")[4] == 0
+
+
 def test_startup_output_missing(tmp_path):
     """An output that never reaches its input reads the whole run in every case."""
     run = run_bench(tmp_path, "startup", courail(dut_rout="1T"), input_side=1)
-    assert run.figures("settle_us") == [60, 60, 60, 60]
+    assert run.figures("settle_us") == [60, 60, 60, 60, 60]
     assert fails_row("startup.settle_us", 60)
 
 
@@ -484,10 +614,21 @@ def test_mode_check_tails_off(tmp_path):
     assert fails_row("mode_check.disabled_tail_pct", share)
 
 
-def test_mode_check_pmos_tail_missing(tmp_path):
-    """Without the PMOS tail device the tail figures are not numbers, and the mode error is still read."""
+@pytest.mark.parametrize("steer", [0.3, 0.6])
+def test_mode_check_steering_pair_counts(tmp_path, steer):
+    """A steering pair that carries part of the NMOS tail through resistors 3.5 times Rs adds its drops to the
+    disabled share and the working change, at Rs's scale, so both read above the true 0.8 % and 2 %."""
+    cell = courail(dut_steer_n=steer, dut_off_share_n=0.008, dut_tail_change_n=0.02)
+    run = run_bench(tmp_path, "mode_check", cell)
+    scale = (1 - steer + 3.5 * steer) / (1 - steer)
+    assert run.figure("disabled_tail_pct") == pytest.approx(0.8 * scale, rel=1e-3)
+    assert run.figure("working_tail_change_pct") == pytest.approx(2 * scale, rel=1e-3)
+
+
+def test_mode_check_pmos_pair_missing(tmp_path):
+    """Without the PMOS pair's labelled nets the tail figures are not numbers, and the mode error is still read."""
     run = run_bench(tmp_path, "mode_check", without_line(courail(), "xin_p"))
-    assert any("no such vector" in line for line in run.errors())
+    assert any("xin_p" in line for line in run.errors())
     assert math.isnan(run.figure("disabled_tail_pct"))
     assert math.isnan(run.figure("working_tail_change_pct"))
     assert run.figure("mode_error_mv") == pytest.approx(0, abs=0.01)
@@ -504,14 +645,23 @@ def iq_at(volts, slope_p, slope_n, curve, vdd=5.0):
 
 
 @pytest.mark.parametrize("order", ["mid_worse_n", "mid_worse_p"])
-def test_operating_point_cascode_margins(tmp_path, order):
-    """Each cascode's margin is the worse of mid-supply and vdd - 0.5 V, whichever point that is."""
-    p_mid, p_high, n_mid, n_high = (0.35, 0.12, 0.08, 0.25) if order == "mid_worse_n" else (0.12, 0.35, 0.25, 0.08)
-    cell = courail(dut_margin_p_mid=p_mid, dut_margin_p_high=p_high, dut_margin_n_mid=n_mid,
-                   dut_margin_n_high=n_high)
+def test_operating_point_cascode_vds(tmp_path, order):
+    """Each cascode's Vds is the lower of mid-supply and vdd - 0.5 V, whichever point that is, positive for both
+    the PMOS (fold_top_b above gate_p) and the NMOS (gate_n above fold_bot_b)."""
+    p_mid, p_high, n_mid, n_high = (0.35, 0.21, 0.16, 0.25) if order == "mid_worse_n" else (0.21, 0.35, 0.25, 0.16)
+    cell = courail(dut_cas_p_mid=p_mid, dut_cas_p_high=p_high, dut_cas_n_mid=n_mid, dut_cas_n_high=n_high)
     run = run_bench(tmp_path, "operating_point", cell)
-    assert run.figure("cascode_p_margin_mv") == pytest.approx(120, abs=0.1)
-    assert run.figure("cascode_n_margin_mv") == pytest.approx(80, abs=0.1)
+    assert run.figure("cascode_p_vds_mv") == pytest.approx(210, abs=0.1)
+    assert run.figure("cascode_n_vds_mv") == pytest.approx(160, abs=0.1)
+
+
+def test_operating_point_cascode_short_of_vdsat(tmp_path):
+    """Cascodes left 120 mV and 100 mV, below the largest Vdsat plus 50 mV, fail their rows."""
+    cell = courail(dut_cas_p_mid=0.12, dut_cas_p_high=0.3, dut_cas_n_mid=0.3, dut_cas_n_high=0.1)
+    run = run_bench(tmp_path, "operating_point", cell)
+    for name, volts in (("cascode_p_vds_mv", 120), ("cascode_n_vds_mv", 100)):
+        assert run.figure(name) == pytest.approx(volts, abs=0.1), name
+        assert fails_row(f"operating_point.{name}", run.figure(name)), name
 
 
 @pytest.mark.parametrize("slope_p, slope_n", [(0.1, -0.05), (-0.1, 0.05)])
@@ -546,11 +696,15 @@ def test_operating_point_output_stage_off(tmp_path):
         assert fails_row(f"operating_point.{name}", run.figure(name)), name
 
 
-def test_operating_point_cascodes_missing(tmp_path):
-    """Without the summing stage's cascodes the margins are not numbers, and the currents are still read."""
-    run = run_bench(tmp_path, "operating_point", without_line(courail(), "xsum"))
-    assert math.isnan(run.figure("cascode_p_margin_mv"))
-    assert math.isnan(run.figure("cascode_n_margin_mv"))
+@pytest.mark.parametrize("missing, read", [("bcas_p", "cascode_n_vds_mv"), ("bcas_n", "cascode_p_vds_mv")])
+def test_operating_point_cascode_net_missing(tmp_path, missing, read):
+    """Without gate_p (or gate_n) that cascode's Vds is not a number and fails its row, while the other cascode
+    and the currents are still read."""
+    run = run_bench(tmp_path, "operating_point", without_line(courail(), missing))
+    lost = ({"cascode_p_vds_mv", "cascode_n_vds_mv"} - {read}).pop()
+    assert math.isnan(run.figure(lost))
+    assert fails_row(f"operating_point.{lost}", run.figure(lost))
+    assert run.figure(read) == pytest.approx(300, abs=0.1)
     assert run.figure("iout_p_mid_ua") == pytest.approx(200, abs=0.01)
 
 
@@ -622,3 +776,36 @@ def test_level_shifter_stuck_high(tmp_path):
     assert rest == pytest.approx(5, abs=0.001)
     assert fall > 1900
     assert fails_row("level_shifter.out_rest_v", rest) and fails_row("level_shifter.fall_delay_ns", fall)
+
+
+# level_shifter_rest
+
+def run_rest(folder, cell):
+    return run_bench(folder, "level_shifter_rest", cell, include="build/netlist/level_shifter.spice")
+
+
+def test_level_shifter_rest_normal(tmp_path):
+    """A latch that rests in the normal-mode state reads out low and out_b at vdd, and passes its row."""
+    run = run_rest(tmp_path, level_shifter())
+    rest = run.figure("out_rest_v")
+    assert rest == pytest.approx(0, abs=1e-4)
+    assert run.figure("outb_rest_v") == pytest.approx(5, abs=1e-4)
+    assert not fails_row("level_shifter_rest.out_rest_v", rest)
+
+
+def test_level_shifter_rest_high(tmp_path):
+    """A latch that rests high, in the test-mode state, fails its row."""
+    run = run_rest(tmp_path, level_shifter(shift_stuck_high=1))
+    rest = run.figure("out_rest_v")
+    assert rest == pytest.approx(5, abs=1e-4)
+    assert run.figure("outb_rest_v") == pytest.approx(0, abs=1e-4)
+    assert fails_row("level_shifter_rest.out_rest_v", rest)
+
+
+def test_level_shifter_rest_output_missing(tmp_path):
+    """An out that nothing drives is charged by the bench's 10 nA test current, about 2.5 V on average over the
+    last microsecond, and fails its row."""
+    run = run_rest(tmp_path, without_line(level_shifter(), "bout"))
+    rest = run.figure("out_rest_v")
+    assert rest == pytest.approx(2.5, abs=0.05)
+    assert fails_row("level_shifter_rest.out_rest_v", rest)

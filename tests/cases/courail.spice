@@ -1,8 +1,8 @@
-* courail stand-in for the bench tests: behavioural buffer with known figures, and probe devices at the real paths
+* courail stand-in for the bench tests: behavioural buffer with known figures, labelled nets and output devices
+* at the real paths
 
 * probe devices
-* The PMOS probe holds an n-type level-1 element on purpose. It then reports vds, vdsat and id positive, as the
-* kit's BSIM4 PMOS does, whereas a p-type level-1 element reports a negative vdsat.
+* The PMOS probe holds an n-type level-1 element on purpose, so a gate drive above vss sets either probe's current.
 .subckt sky130_fd_pr__nfet_g5v0d10v5 d g s b
 msky130_fd_pr__nfet_g5v0d10v5 d g s b probe_mos l=1u w=10u
 .ends sky130_fd_pr__nfet_g5v0d10v5
@@ -13,27 +13,21 @@ msky130_fd_pr__pfet_g5v0d10v5 d g s b probe_mos l=1u w=10u
 
 .model probe_mos nmos level=1 vto=0.8 kp=100u lambda=0
 
-* input pair tails
-.subckt probe_tail_n gate_drive vss
-egate gate vss gate_drive vss 1
-vdrain drain vss 2.5
-xmt drain gate vss vss sky130_fd_pr__nfet_g5v0d10v5
-.ends probe_tail_n
+* input pairs, as drops across their source resistors for a tail current given in volts (1 V for 1 A)
+* The tail sits at vss, so each drop is exact however small.
+.subckt pair_n current vss rs=2k rd=7k steer=0
+vtail tail vss 0
+bsa sa tail v = v(current,vss)*(1 - steer)/2*rs
+bsb sb tail v = v(current,vss)*(1 - steer)/2*rs
+bda da tail v = v(current,vss)*steer/2*rd
+bdb db tail v = v(current,vss)*steer/2*rd
+.ends pair_n
 
-.subckt probe_tail_p gate_drive vss
-egate gate vss gate_drive vss 1
-vdrain drain vss 2.5
-xmt drain gate vss vss sky130_fd_pr__pfet_g5v0d10v5
-.ends probe_tail_p
-
-* output-branch cascodes
-.subckt probe_summing gate_drive drain_p_drive drain_n_drive vss
-egate gate vss gate_drive vss 1
-edrain_p drain_p vss drain_p_drive vss 1
-edrain_n drain_n vss drain_n_drive vss 1
-xm5b drain_p gate vss vss sky130_fd_pr__pfet_g5v0d10v5
-xm6b drain_n gate vss vss sky130_fd_pr__nfet_g5v0d10v5
-.ends probe_summing
+.subckt pair_p current vss rs=2k
+vtail tail vss 0
+bsa tail sa v = v(current,vss)/2*rs
+bsb tail sb v = v(current,vss)/2*rs
+.ends pair_p
 
 * output devices
 .subckt probe_output gate_p_drive gate_n_drive vss
@@ -46,14 +40,17 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 
 .subckt courail vdd vss inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out
 
-* amplifier: sign, integrator gm for rising and falling error, DC gain, second pole, gain bump,
-* pair offsets and ranges, clip distance from each rail, output resistance (1T for an open output)
+* amplifier: sign, integrator gm for rising and falling error, DC gain, second pole and its value after
+* dut_late_after, gain bump, pair offsets and ranges, clip distance from each rail, output resistance (1T for
+* an open output), capacitance on inn
 .param dut_polarity=1
 .param dut_gm_rise=1m
 .param dut_gm_fall=1m
 .param dut_cint=20p
 .param dut_gain=1e6
 .param dut_pole2=1e12
+.param dut_pole2_late=1e12
+.param dut_late_after=1
 .param dut_bump=0
 .param dut_bump_freq=20Meg
 .param dut_bump_q=2
@@ -64,6 +61,7 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_gap_low=10m
 .param dut_gap_high=10m
 .param dut_rout=1m
+.param dut_cin=0
 
 * input noise: white from a series resistor, and a low-frequency part from a resistor behind a pole
 .param dut_rnoise=10k
@@ -75,6 +73,7 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_vdd_min=3
 .param dut_iref_min=5u
 .param dut_needs_logic=0
+.param dut_mode_hold=0
 
 * supplies and the monitor pin
 .param dut_idd=300u
@@ -83,27 +82,37 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_leak_low=0
 .param dut_leak_absent=0
 
-* probed operating point
+* operating point
 .param dut_tail=100u
 .param dut_off_share_n=0
 .param dut_off_share_p=0
 .param dut_tail_change_n=0
 .param dut_tail_change_p=0
+.param dut_steer_n=0
 .param dut_iq=200u
 .param dut_iq_slope_p=0
 .param dut_iq_slope_n=0
 .param dut_iq_curve=0
 .param dut_iq_change_pmos_only=0
 .param dut_iq_change_nmos_only=0
-.param dut_margin_p_mid=300m
-.param dut_margin_p_high=300m
-.param dut_margin_n_mid=300m
-.param dut_margin_n_high=300m
+.param dut_cas_p_mid=300m
+.param dut_cas_p_high=300m
+.param dut_cas_n_mid=300m
+.param dut_cas_n_high=300m
 
 * test interface
+* With dut_mode_hold = 1 each pair's mode is latched and kept once vdd_logic is lost.
 blogic logic_ok vss v = 1/(1 + exp(-(v(vdd_logic,vss) - 1)/0.02))
-bn_dis n_dis vss v = v(logic_ok,vss)/(1 + exp(-(v(n_off,vss) - v(vdd_logic,vss)/2)/0.02))
-bp_dis p_dis vss v = v(logic_ok,vss)/(1 + exp(-(v(p_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bn_set n_set vss v = 1/(1 + exp(-(v(n_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bp_set p_set vss v = 1/(1 + exp(-(v(p_off,vss) - v(vdd_logic,vss)/2)/0.02))
+bn_track vss n_held i = v(logic_ok,vss)*1m*(v(n_set,vss) - v(n_held,vss))
+bp_track vss p_held i = v(logic_ok,vss)*1m*(v(p_set,vss) - v(p_held,vss))
+cn_held n_held vss 1p
+cp_held p_held vss 1p
+rn_held n_held vss 1T noisy=0
+rp_held p_held vss 1T noisy=0
+bn_dis n_dis vss v = v(logic_ok,vss)*v(n_set,vss) + (1 - v(logic_ok,vss))*dut_mode_hold*v(n_held,vss)
+bp_dis p_dis vss v = v(logic_ok,vss)*v(p_set,vss) + (1 - v(logic_ok,vss))*dut_mode_hold*v(p_held,vss)
 bmon_on mon_on vss v = v(logic_ok,vss)/(1 + exp(-(v(bias_monitor,vss) - v(vdd_logic,vss)/2)/0.02))
 
 * reference current
@@ -141,9 +150,8 @@ dclamp_low vss x clamp
 .model clamp d(is=1e-14 n=1)
 
 * second pole
-epole pole_drive vss x vss 1
-rpole pole_drive y 1k noisy=0
-cpole y vss {1/(6.283185307*1k*dut_pole2)}
+bpole vss y i = 1p*6.283185307*(time < dut_late_after ? dut_pole2 : dut_pole2_late)*(v(x,vss) - v(y,vss))
+cpole y vss 1p
 
 * gain bump: series RLC band-pass, peak gain 1 at dut_bump_freq
 ebump bump_drive vss y vss 1
@@ -154,6 +162,7 @@ rbump bump vss 1k noisy=0
 * output, clipped short of each rail
 bout out_drive vss v = min(max(v(y,vss) + dut_bump*v(bump,vss), v(vss) + dut_gap_low), v(vdd,vss) - dut_gap_high)
 rout out_drive out {dut_rout} noisy=0
+cin inn vss {dut_cin}
 
 * supply currents
 iidd vdd vss {dut_idd}
@@ -165,21 +174,20 @@ bmonitor ibias_out vss i = (v(mon_on,vss)*dut_imon + (1 - v(mon_on,vss))*(v(logi
 * The benches may leave the pin open, and 1 TOhm keeps its node defined at 1.5 pA.
 rmonitor_floor ibias_out vss 1T noisy=0
 
-* Probe gates are set so that a level-1 device with beta = 1 mA/V2 and vto = 0.8 V carries the wanted current.
-btail_n tail_n_gate vss v = 0.8 + sqrt(2000*max(dut_tail*(v(n_dis,vss)*dut_off_share_n
-+ + (1 - v(n_dis,vss))*(1 + v(p_dis,vss)*dut_tail_change_n)), 1e-18))
-btail_p tail_p_gate vss v = 0.8 + sqrt(2000*max(dut_tail*(v(p_dis,vss)*dut_off_share_p
-+ + (1 - v(p_dis,vss))*(1 + v(n_dis,vss)*dut_tail_change_p)), 1e-18))
-xin_n tail_n_gate vss probe_tail_n
-xin_p tail_p_gate vss probe_tail_p
+* tail currents in each mode, with dut_steer_n of the NMOS tail in the steering pair
+btail_n tail_n vss v = max(dut_tail*(v(n_dis,vss)*dut_off_share_n
++ + (1 - v(n_dis,vss))*(1 + v(p_dis,vss)*dut_tail_change_n)), 1e-18)
+btail_p tail_p vss v = max(dut_tail*(v(p_dis,vss)*dut_off_share_p
++ + (1 - v(p_dis,vss))*(1 + v(n_dis,vss)*dut_tail_change_p)), 1e-18)
+xin_n tail_n vss pair_n steer={dut_steer_n}
+xin_p tail_p vss pair_p
 
-* cascodes at 0.3 V overdrive, margin interpolated between mid-supply and vdd - 0.5 V
-bcas_gate cas_gate vss v = 1.1
-bcas_p cas_p_drain vss v = 0.3 + dut_margin_p_mid + (dut_margin_p_high - dut_margin_p_mid)
-+ *(v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
-bcas_n cas_n_drain vss v = 0.3 + dut_margin_n_mid + (dut_margin_n_high - dut_margin_n_mid)
-+ *(v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
-xsum cas_gate cas_p_drain cas_n_drain vss probe_summing
+* output-branch cascodes on the summing stage's port nets, Vds interpolated between mid-supply and vdd - 0.5 V
+bside side vss v = (v(inp,vss) - v(vdd,vss)/2)/(v(vdd,vss)/2 - 0.5)
+bfold_top fold_top_b vss v = v(vdd,vss) - 0.3
+bcas_p gate_p fold_top_b v = -(dut_cas_p_mid + (dut_cas_p_high - dut_cas_p_mid)*v(side,vss))
+bfold_bot fold_bot_b vss v = 0.3
+bcas_n gate_n fold_bot_b v = dut_cas_n_mid + (dut_cas_n_high - dut_cas_n_mid)*v(side,vss)
 
 * output quiescent currents over the input range and in the test modes
 bshift shift vss v = v(inp,vss) - v(vdd,vss)/2

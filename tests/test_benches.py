@@ -150,8 +150,9 @@ FIGURES = {
 
 
 def test_every_bench_is_covered():
-    """Each deck under benches/ has a place in these tests."""
-    assert sorted(path.stem for path in BENCHES.glob("*.sp")) == sorted(FIGURES)
+    """Each deck under benches/ has a place in these tests, or a test file of its own (test_NAME.py)."""
+    own = {path.stem.removeprefix("test_") for path in Path(__file__).parent.glob("test_*.py")}
+    assert sorted(path.stem for path in BENCHES.glob("*.sp") if path.stem not in own) == sorted(FIGURES)
 
 
 @pytest.mark.parametrize("bench", sorted(FIGURES))

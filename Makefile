@@ -7,8 +7,9 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
+PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout test clean
+.PHONY: all netlist layout layout-png test clean
 
 all: netlist
 	@for bench in $(MAIN_BENCHES); do \
@@ -31,6 +32,13 @@ build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
+
+# Pictures of the layouts for the docs, committed together with render.py
+layout-png: $(LAYOUTS:%=doc/layout/%.png)
+
+doc/layout/%.png: build/layout/%.gds layout/render.py
+	@mkdir -p doc/layout
+	$(PYTHON_EXE) layout/render.py $< $@
 
 test: netlist layout
 	@start=$$(date +%s); status=0; \

@@ -1,7 +1,7 @@
 # input_n layout: NMOS input pair, steering pair, tail mirror and their resistors (coordinates in um)
 
+cellname create input_n
 load input_n
-box 0 0 0 0
 
 # 5 V nfet as the kit draws it: 0.29 um of contacted diffusion at each end of a finger
 set end 0.29
@@ -12,12 +12,12 @@ proc coord {value} {
 }
 
 proc rect {layer x0 y0 x1 y1} {
-    box [coord $x0] [coord $y0] [coord $x1] [coord $y1]
+    box values [coord $x0] [coord $y0] [coord $x1] [coord $y1]
     paint $layer
 }
 
 proc place {name device x y args} {
-    box [coord $x] [coord $y] [coord $x] [coord $y]
+    box values [coord $x] [coord $y] [coord $x] [coord $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
 }
 
@@ -91,7 +91,7 @@ proc dummy_ties {x y w l tap_top} {
 }
 
 proc label_at {name layer x0 y0 x1 y1 {port 0}} {
-    box [coord $x0] [coord $y0] [coord $x1] [coord $y1]
+    box values [coord $x0] [coord $y0] [coord $x1] [coord $y1]
     label $name c $layer
     if {$port > 0} {
         port make $port

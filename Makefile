@@ -11,7 +11,7 @@ PYTHON_EXE ?= python3
 
 .PHONY: all netlist layout layout-png test clean
 
-all: netlist
+all: netlist layout
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
 	done

@@ -46,11 +46,12 @@ rows are open. `signoff/pending` lists every open row and part with its reason, 
 ## Use
 
 ```
-make        # netlists the leaves and runs the main benches at typical, printing their figures
-make test   # what CI runs: every configuration in signoff/ through signoff run, then the bench tests
+make             # netlists the leaves, draws the layouts and runs the main benches at typical
+make test        # what CI runs: every configuration in signoff/ through signoff run, then the bench tests
+make layout-png  # pictures of the drawn blocks in doc/layout, with $PYTHON_EXE (it needs the klayout module)
 ```
 
-The project needs the `signoff` command, ngspice, xschem and the SKY130 PDK under `$PDK_ROOT`
+The project needs the `signoff` command, ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`
 (`sky130A`), plus Python with pytest for the bench tests. Only a run whose last line is SIGNOFF PASS is
 signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
 `.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time. That clean-clone run took 222 s on 8 cores.

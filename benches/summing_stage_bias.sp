@@ -1,0 +1,100 @@
+courail summing_stage output-branch current and folding nodes, block alone
+
+vdd vdd 0 {vdd}
+
+* vbp: the bias tree's replica of a top source, a fifth of its width over about five times its resistance. The
+* tree sinks 4 uA from it always and 10 uA more while the NMOS tail is on, as it is here.
+xrvbp vdd vbp_s 0 sky130_fd_pr__res_high_po W=2 L=84.6 mult=1 m=1
+xmpvbp vbp vbp vbp_s vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
++ nrd=0.0069048 nrs=0.0069048 sa=0 sb=0 sd=0 mult=1 m=1
+ivbp_idle vbp 0 4u
+ivbp_tail vbp 0 10u
+
+* cascode biases, diodes over 40 kOhm as in the bias tree
+xrpc vdd pc_s 0 sky130_fd_pr__res_high_po W=2 L=250 mult=1 m=1
+xmpc vbp_cas vbp_cas pc_s vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
++ nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
+ivbp_cas vbp_cas 0 10u
+ivbn_cas vdd vbn_cas 10u
+xmnc vbn_cas vbn_cas nc_s 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+xrnc nc_s 0 0 sky130_fd_pr__res_high_po W=2 L=250 mult=1 m=1
+
+* itail_p at the PMOS tail's gate, from input_p's diode
+xmtail itail_p itail_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
++ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
+itail itail_p 0 10u
+
+* class-AB bias stacks, 10 uA each from the bias tree
+xmdp1 sp1 sp1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
++ nrd=0.0048333 nrs=0.0048333 sa=0 sb=0 sd=0 mult=1 m=1
+xmdp2 iab_p iab_p sp1 vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+iab_p iab_p 0 10u
+iab_n vdd iab_n 10u
+xmdn2 iab_n iab_n sn1 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xmdn1 sn1 sn1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
++ nrd=0.019333 nrs=0.019333 sa=0 sb=0 sd=0 mult=1 m=1
+
+* twin floating source on the mirror branch
+xmtwp float_bot iab_p float_top vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xmtwd float_top float_top twn_d 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xmtwn twn_d iab_n float_bot 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0.048333 nrs=0.048333 sa=0 sb=0 sd=0 mult=1 m=1
+
+* floating class-AB control on the output branch, behind the sensing source
+vbranch gate_p ab_p 0
+xmabp gate_n iab_p ab_p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
++ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
+xmabd ab_p ab_p abn_d 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
++ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
+xmabn abn_d iab_n gate_n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
++ nrd=0.048333 nrs=0.048333 sa=0 sb=0 sd=0 mult=1 m=1
+
+* clamp stacks, off at rest
+xmcp1 cp cp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmcp2 ab_p ab_p cp vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmcn2 gate_n gate_n cn 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmcn1 cn cn 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
++ nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* Pair currents, 50 uA a side. The stage has no loop of its own here, so a servo stands in for the amplifier's:
+* it moves both pairs' currents differentially, as a small input difference would, until gate_n sits on the
+* NMOS bias diode (sn1), where the output NMOS has its design quiescent current.
+itop_a fold_top_a 0 50u
+itop_b fold_top_b 0 50u
+ibot_a vdd fold_bot_a 50u
+ibot_b vdd fold_bot_b 50u
+gservo_top_a 0 fold_top_a gate_n sn1 1m
+gservo_top_b fold_top_b 0 gate_n sn1 1m
+gservo_bot_a vdd fold_bot_a gate_n sn1 1m
+gservo_bot_b fold_bot_b vdd gate_n sn1 1m
+
+xdut vdd 0 vbp vbp_cas vbn_cas fold_top_a fold_top_b fold_bot_a fold_bot_b float_top float_bot gate_p gate_n
++ itail_p 0 summing_stage
+
+.control
+save vbranch#branch fold_top_a fold_top_b fold_bot_a fold_bot_b gate_n sn1
+op
+
+* a source's branch current flows in at its positive node
+let branch_ua = 1e6 * vbranch#branch
+let servo_ua = 1e3 * (v(gate_n) - v(sn1))
+let fold_top_a_v = v(fold_top_a)
+let fold_top_b_v = v(fold_top_b)
+let fold_bot_a_v = v(fold_bot_a)
+let fold_bot_b_v = v(fold_bot_b)
+echo "branch_ua = $&branch_ua"
+echo "servo_ua = $&servo_ua"
+echo "fold_top_a_v = $&fold_top_a_v"
+echo "fold_top_b_v = $&fold_top_b_v"
+echo "fold_bot_a_v = $&fold_bot_a_v"
+echo "fold_bot_b_v = $&fold_bot_b_v"
+.endc
+.end

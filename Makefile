@@ -7,9 +7,11 @@ LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
+CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point level_shifter mode_check \
+  bias_monitor loop step_normal step_p_only
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test offsets-200 clean
+.PHONY: all netlist layout layout-png test offsets-200 crossings clean
 
 all: netlist layout
 	@for bench in $(MAIN_BENCHES); do \
@@ -56,6 +58,12 @@ test: netlist layout
 offsets-200: netlist
 	signoff sim -j 2 --out build/signoff/offsets-200 --corner typical --samples 200 \
 	  signoff/courail.toml offset_n offset_p
+
+# Each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: netlist
+	@for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/courail-crossings.toml $$bench || exit 1; \
+	done
 
 clean:
 	rm -rf build spec

@@ -19,8 +19,10 @@ rp_off p_off 0 1k
 rbias_monitor bias_monitor 0 1k
 rbias_out ibias_out ref_supply 100k
 
-* swept input
-vin in_source 0 2.5
+* The input ramps slowly instead of stepping in .dc. signoff runs ngspice in HSPICE-compatibility mode, where
+* .dc solves the whole operating point from scratch at every point, and with the core extracted a 10 mV
+* sweep took 11 minutes. At 0.115 V/ms the lag of the slowest loop adds under 10 uV.
+vin in_source 0 pwl(0 0.2 40m {vdd - 0.2})
 rin in_source inp 50
 
 xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out courail
@@ -30,11 +32,9 @@ vmid mid 0 {vdd/2}
 cload out mid 20p
 rload out mid 10k
 
-.dc vin 0.2 {vdd - 0.2} 10m
-
 .control
 save v(out) v(inp)
-run
+tran 20u 40m 0 20u
 
 let error_mv = (v(out) - v(inp))*1000
 let error_span_mv = vecmax(error_mv) - vecmin(error_mv)

@@ -75,17 +75,18 @@ set in_high = "$&in_high"
 set vds_p_high = "$&vds_p_high"
 set vds_n_high = "$&vds_n_high"
 
-* quiescent current over the input range and in the test modes
+* quiescent current over the input range and in the test modes, on a slow ramp for the reason in dc_sweep.sp
 let vtop = vddc - 0.2
-dc vin 0.2 $&vtop 0.05
+alter @vin[pwl] = [ 0 0.2 40m $&vtop ]
+tran 20u 40m 0 20u
 let iq0 = (abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
 let iq1 = (abs(@m.xpmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xpmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
 let iq2 = (abs(@m.xnmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xnmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
 let dev0 = 100 * abs(iq0 - $iq_mid) / $iq_mid
-meas dc dev_normal max dev0
+meas tran dev_normal max dev0
 * each test mode where its pair works: PMOS-only at 1.5 V, NMOS-only at 3.5 V
-meas dc iq_pmos_only find iq1 at=1.5
-meas dc iq_nmos_only find iq2 at=3.5
+meas tran iq_pmos_only find iq1 when v(inp)=1.5
+meas tran iq_nmos_only find iq2 when v(inp)=3.5
 let dev_pmos = 100 * abs(iq_pmos_only - $iq_mid) / $iq_mid
 let dev_nmos = 100 * abs(iq_nmos_only - $iq_mid) / $iq_mid
 * max() and min() leave a figure unset when either input is missing, where an if would keep the other

@@ -8,7 +8,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
 CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point level_shifter mode_check \
-  bias_monitor loop step_normal step_p_only
+  bias_monitor step_normal step_p_only
 PYTHON_EXE ?= python3
 
 .PHONY: all netlist layout layout-png test offsets-200 crossings clean
@@ -60,10 +60,11 @@ offsets-200: netlist
 	  signoff/courail.toml offset_n offset_p
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: netlist
+crossings: netlist layout
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/courail-crossings.toml $$bench || exit 1; \
 	done
+	signoff sim crossings/courail-crossings.toml loop --at input_side=-1,0,1
 
 clean:
 	rm -rf build spec

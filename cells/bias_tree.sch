@@ -62,12 +62,14 @@ C {devices/lab_pin.sym} 1340 150 2 0 {name=l28 lab=vbn_cas}
 C {devices/lab_pin.sym} 1300 180 0 0 {name=l29 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 210 2 0 {name=l30 lab=nc_s}
 C {devices/lab_pin.sym} 1340 180 2 0 {name=l31 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 350 2 1 {name=Rnc W=2 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 350 2 1 {name=Rnc W=2 L=245 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 320 2 0 {name=l32 lab=nc_s}
 C {devices/lab_pin.sym} 1340 380 2 0 {name=l33 lab=vss}
 C {devices/lab_pin.sym} 1320 350 0 0 {name=l34 lab=vss}
-T {vbn_cas: same drop above vss,
-MNc at half of M6} 1470 205 0 0 0.25 0.25 {}
+T {vbn_cas: about the same drop above
+vss, MNc at half of M6b. Rnc is 2 %
+short, so M6b keeps its Vds at fast,
+125 C with high passives} 1470 205 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -300 0 0 {name=MPo0 L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1780 -330 2 0 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 1740 -300 0 0 {name=l36 lab=vpm}

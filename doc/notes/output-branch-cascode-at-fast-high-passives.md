@@ -14,8 +14,13 @@ which is lowest at fast and hot (0.6 to 0.65 V). The two corners squeeze M6b fro
 The output NMOS and its bias diode MDn1 in the class-AB control are half as wide (50 and 15 um), which
 keeps the quiescent current and raises gate_n by about 50 mV. M6b now has 58.7 mV at that crossing and at
 least 108 mV at the sign-off corners. The output now comes within 30 mV of a rail into 10 kOhm at fast,
-125 C with high passives (the stretch row allows 50). Moving the folding nodes down instead took the bottom
-mirror out of saturation at fast, 125 C.
+125 C with high passives (the stretch row allows 50). Moving the folding nodes down by 60 mV instead took the
+bottom mirror out of saturation at fast, 125 C.
+
+The restated headroom row (M6b's Vds against its largest Vdsat at the sign-off corners plus 50 mV) then read
+138.5 mV at that crossing with the core extracted, against 140.1. The replica resistor Rnc is now 2 % shorter
+(L 245 um), which lowers the bottom folding nodes by about 10 mV: M6b gains 10 mV and the bottom mirror keeps
+40 mV above its Vdsat at fast, 125 C, input 0.5 V.
 
 Runs: scratch ngspice runs of the operating_point, loop, step and swing decks at the sign-off corners and at
 the crossings, outside CI, 2026-12-23.

@@ -54,9 +54,12 @@ test: netlist layout
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# Offset sigma of each pair over 200 mismatch samples at typical, outside CI (about 3 minutes on two cores)
-offsets-200: netlist
+# Offset sigma of each pair over 200 mismatch samples at typical, outside CI: with the core extracted, then
+# with every block from its schematic (about 7 and 3 minutes on two cores)
+offsets-200: netlist layout
 	signoff sim -j 2 --out build/signoff/offsets-200 --corner typical --samples 200 \
+	  signoff/courail.toml offset_n offset_p
+	signoff sim -j 2 --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
 	  signoff/courail.toml offset_n offset_p
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -19,29 +19,51 @@ production tester turn off either pair and bring the bias current out to a pin.
 
 ## Results
 
-Every figure below is from the schematic (transistor level, estimated wire loads, no layout yet), from the
-whole `signoff run signoff/courail.toml` that `.ci/run` made in a clean clone of commit 5c6e165 on 2026-12-22, which ended SIGNOFF OPEN. The
-worst case is over the typical, slow and fast corners at -40 C and 125 C, as the rows define them.
+The figures below come from the whole `signoff run signoff/courail.toml` of commit 54b2ced on 2026-12-23,
+which ended SIGNOFF OPEN with every transistor row met. In that run the core (input_n, input_p and
+summing_stage) is simulated from its extracted layout (capacitance only) and the other five leaves from their
+schematics, so every figure is "core extracted, other blocks schematic". The worst case is over the typical,
+slow and fast corners at -40 C and 125 C, as the rows define them.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Unity-gain bandwidth | at least 2 MHz | 2.85 MHz | slow, input 0.5 V below vdd, 125 C |
-| Phase margin | at least 55 deg | 60.5 deg | fast, mid-supply, 125 C |
+| Unity-gain bandwidth | at least 2 MHz | 2.55 MHz | slow, input 0.5 V below vdd, 125 C |
+| Phase margin | at least 55 deg | 62.5 deg | fast, mid-supply, 125 C |
 | DC error span, 0.2 V to vdd - 0.2 V | at most 3 mV | 0.88 mV | fast, 125 C |
-| Settling, 1 V step, normal mode | at most 2 us | 0.38 us | typical, -40 C |
-| Settling, NMOS-only mode | at most 2 us | 0.55 us | slow, 125 C |
-| Settling, PMOS-only mode | at most 2 us | 0.63 us | slow, -40 C |
-| Input noise at 10 kHz | at most 30 nV/rtHz | 29.5 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
-| Offset sigma, NMOS pair (30 samples) | at most 2.5 mV | 1.86 mV | typical |
-| Offset sigma, PMOS pair (30 samples) | at most 2.5 mV | 1.84 mV | typical |
-| Quiescent supply current | at most 800 uA | 507 uA | typical, 5 V, 27 C |
-| Tracking error over a rail-to-rail ramp | at most 10 mV | 2.5 mV | typical, 125 C |
-| Start-up in every supply order | at most 20 us | 11.0 us | fast, input 0.5 V below vdd, -40 C |
-| Output distance from the rails (stretch) | at most 50 mV | 16.5 mV | fast, 125 C |
-| Input noise at 10 Hz (stretch, not met) | at most 300 nV/rtHz | 421 nV/rtHz | fast, input 0.5 V below vdd, 125 C |
+| Settling, 1 V step, normal mode | at most 2 us | 0.26 us | slow, 125 C |
+| Settling, NMOS-only mode | at most 2 us | 0.69 us | slow, 125 C |
+| Settling, PMOS-only mode | at most 2 us | 0.70 us | slow, 125 C |
+| Input noise at 10 kHz | at most 30 nV/rtHz | 26.4 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
+| Offset sigma, NMOS pair (30 samples) | at most 2.5 mV | 1.08 mV | typical |
+| Offset sigma, PMOS pair (30 samples) | at most 2.5 mV | 1.09 mV | typical |
+| Quiescent supply current | at most 800 uA | 484 uA | typical, 5 V, 27 C |
+| Tracking error over a rail-to-rail ramp | at most 10 mV | 2.9 mV | fast, 125 C |
+| Start-up in every supply order | at most 20 us | 14.7 us | fast, input 0.5 V below vdd, -40 C |
+| Overshoot of the 1 V steps (project rows) | at most 10 % | 6.3, 5.4 and 6.6 % | normal, NMOS-only and PMOS-only mode |
+| Loop-gain phase at 1 Hz (project row) | within 90 deg of zero | -1.05 deg | slow, input 0.5 V below vdd, -40 C |
+| Output distance from the rails (stretch) | at most 50 mV | 28.3 mV | fast, 125 C |
+| Input noise at 10 Hz (stretch, not met) | at most 300 nV/rtHz | 391 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
 
-The Verilog-A model, the test-mode register, the tester procedure and the layouts are not built yet, so their
-rows are open. `signoff/pending` lists every open row and part with its reason, and the datasheet will follow.
+Over 200 mismatch samples at typical (`make offsets-200` on commit 7bbb189, whose circuit equals that of
+54b2ced) the offset sigma is 1.15 mV for the NMOS pair and 1.05 mV for the PMOS pair with the core extracted,
+and 1.11 mV and 1.10 mV with every block from its schematic.
+
+The drawn blocks each pass their own configuration (zero DRC errors in KLayout's deck and Magic's full rules,
+an LVS match, and one row on the block alone on its extracted netlist), each SIGNOFF PASS on commit 54b2ced.
+
+| Block | Area | Own row | Worst, extracted |
+|---|---|---|---|
+| input_n | 9940 um2 | Gm of the pair at least 212 uS | 272.6 uS (slow, 125 C) |
+| input_p | 8059 um2 | Gm of the pair at least 206 uS | 291.3 uS (slow, 125 C) |
+| summing_stage | 7193 um2 | output-branch current 13.5 to 26.4 uA | 17.8 to 18.5 uA |
+
+![input_n](doc/layout/input_n.png) ![input_p](doc/layout/input_p.png)
+![summing_stage](doc/layout/summing_stage.png)
+
+Each block's shortest bench was also run at the crossings of the specification's ranges outside CI, and every
+figure meets its row there; `doc/crossings.rst` has the figures. The Verilog-A model, the test-mode register,
+the tester procedure and the datasheet are not built yet, so their rows are open. `signoff/pending` lists every
+open row and part with its reason.
 
 ## Use
 
@@ -50,9 +72,10 @@ make              # netlists the leaves, draws the layouts and runs the main ben
 make test         # what CI runs: every configuration in signoff/ through signoff run, then the bench tests
 make layout-png   # pictures of the drawn blocks in doc/layout, with $PYTHON_EXE (it needs the klayout module)
 make offsets-200  # offset sigma of each pair over 200 mismatch samples at typical, outside CI
+make crossings    # each block's shortest bench at the crossings of the specification's ranges, outside CI
 ```
 
-The project needs the `signoff` command, ngspice, xschem, Magic and the SKY130 PDK under `$PDK_ROOT`
+The project needs the `signoff` command, ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`
 (`sky130A`), plus Python with pytest for the bench tests. Only a run whose last line is SIGNOFF PASS is
 signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
 `.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time. That clean-clone run took 222 s on 8 cores.
@@ -62,7 +85,9 @@ signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make tes
 | Folder | Contents |
 |---|---|
 | `cells/` | one xschem schematic and symbol a leaf, and the hand-written top `courail.spice` |
+| `layout/` | one Magic Tcl script a drawn block, and the script that renders the pictures |
 | `benches/` | one ngspice deck a bench |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the amplifier and each drawn block), the copy of the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | measurement tests, their stand-in circuits in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review, and notes on each design failure met |
+| `doc/` | the design review, the crossings, notes on each design failure met, and the layout pictures |

@@ -3,7 +3,7 @@
 LEAVES := bias_tree input_n input_p summing_stage class_ab output_stage level_shifter mode_switches
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
-LAYOUTS := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+LAYOUTS := $(filter-out common,$(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl)))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_BENCHES := follow step_normal supply_current loop
@@ -30,7 +30,7 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	@test -s $@
 
 # Each script runs in build/layout and writes NAME.gds there
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@

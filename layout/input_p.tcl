@@ -3,21 +3,14 @@
 cellname create input_p
 load input_p
 
+source [file join [file dirname [info script]] common.tcl]
+
 # 5 V pfet as the kit draws it: the instance corner is the device's own n-well, 0.18 um left of and
 # 0.31 um below the diffusion, and 0.29 um of contacted diffusion sits at each end of a finger
 set end 0.29
 set device_well_x 0.18
 set device_well_y 0.31
 set island_gap 0.6
-
-proc coord {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [coord $x0] [coord $y0] [coord $x1] [coord $y1]
-    paint $layer
-}
 
 # x and y are the lower left corner of the diffusion
 proc place {name device x y args} {
@@ -29,20 +22,6 @@ proc place {name device x y args} {
 proc place_resistor {name device x y args} {
     box values [coord $x] [coord $y] [coord $x] [coord $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-}
-
-proc width_of {l nf} {
-    return [expr {$nf*$l + ($nf + 1)*$::end}]
-}
-
-proc strip_x {x l j} {
-    return [expr {$x + $::end/2 + $j*($l + $::end)}]
-}
-
-# via from a 0.23 um strip to a metal2 strap that spans y0 to y1, on a patch as wide as the via
-proc strip_via {x y0 y1} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.05}] [expr {$x + 0.13}] [expr {$y1 + 0.05}]
-    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
 }
 
 # 5 V tap, contacted to metal1 over its whole length: n-tap in a well, p-tap in the substrate
@@ -74,14 +53,6 @@ proc dummy_ties {x y w l ring_top} {
     foreach j {0 1} {
         set sx [strip_x $x $l $j]
         rect metal1 [expr {$sx - 0.115}] [expr {$ring_top - 0.1}] [expr {$sx + 0.115}] [expr {$y + 0.5}]
-    }
-}
-
-proc label_at {name layer x0 y0 x1 y1 {port 0}} {
-    box values [coord $x0] [coord $y0] [coord $x1] [coord $y1]
-    label $name c $layer
-    if {$port > 0} {
-        port make $port
     }
 }
 

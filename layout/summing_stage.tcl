@@ -3,19 +3,12 @@
 cellname create summing_stage
 load summing_stage
 
+source [file join [file dirname [info script]] common.tcl]
+
 # 5 V devices as the kit draws them: 0.29 um of contacted diffusion at each end of a finger
 set end 0.29
 set island_gap 0.6
 set device_gap 0.8
-
-proc coord {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [coord $x0] [coord $y0] [coord $x1] [coord $y1]
-    paint $layer
-}
 
 proc place {name device x y args} {
     box values [coord $x] [coord $y] [coord $x] [coord $y]
@@ -39,14 +32,6 @@ proc pmos {name x y w l nf} {
     place $name pfet_g5v0d10v5 [expr {$x - 0.18}] [expr {$y - 0.31}] w $w l $l nf $nf guard 0 botc 0
 }
 
-proc width_of {l nf} {
-    return [expr {$nf*$l + ($nf + 1)*$::end}]
-}
-
-proc strip_x {x l j} {
-    return [expr {$x + $::end/2 + $j*($l + $::end)}]
-}
-
 # gate contacts sit 0.16 um (nfet) or 0.205 um (pfet) above the diffusion
 proc gate_y {y w type} {
     if {$type eq "n"} {
@@ -59,23 +44,6 @@ proc gate_y {y w type} {
 proc gate_bar {x0 x1 y w type} {
     set bottom [gate_y $y $w $type]
     rect metal1 [expr {$x0 + 0.31}] $bottom [expr {$x1 - 0.31}] [expr {$bottom + 0.23}]
-}
-
-# via from a 0.23 um strip to a metal2 strap that spans y0 to y1, on a patch as wide as the via
-proc strip_via {x y0 y1} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y0 - 0.05}] [expr {$x + 0.13}] [expr {$y1 + 0.05}]
-    rect via1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-}
-
-# metal1 up to metal3 at one point, metal1 and metal3 drawn by the caller
-proc stack {x y} {
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-proc via2_at {x y} {
-    rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
 # a gate bar taken up to metal3 through a landing pad just above it
@@ -148,14 +116,6 @@ proc strips {x l nf parity} {
 # a dummy resistor is shorted end to end over its body
 proc short_resistor {x y length} {
     rect metal1 [expr {$x + 0.3}] [expr {$y + 0.975}] [expr {$x + $length - 0.3}] [expr {$y + 1.875}]
-}
-
-proc label_at {name layer x0 y0 x1 y1 {port 0}} {
-    box values [coord $x0] [coord $y0] [coord $x1] [coord $y1]
-    label $name c $layer
-    if {$port > 0} {
-        port make $port
-    }
 }
 
 # outline: substrate ring, bottom mirror rows, NMOS cascodes and clamps, then the n-well with the PMOS

@@ -1,5 +1,6 @@
 """Measurements of the bench decks, run on stand-in circuits whose figures are known."""
 
+import ast
 import cmath
 import math
 import os
@@ -151,8 +152,12 @@ FIGURES = {
 
 
 def test_every_bench_is_covered():
-    """Each deck under benches/ has a place in these tests, or a test file of its own (test_NAME.py)."""
-    own = {path.stem.removeprefix("test_") for path in Path(__file__).parent.glob("test_*.py")}
+    """Each deck under benches/ has a place in these tests, or in another test file's DECKS."""
+    own = set()
+    for path in Path(__file__).parent.glob("test_*.py"):
+        for node in ast.parse(path.read_text()).body:
+            if isinstance(node, ast.Assign) and [target.id for target in node.targets] == ["DECKS"]:
+                own |= set(ast.literal_eval(node.value))
     assert sorted(path.stem for path in BENCHES.glob("*.sp") if path.stem not in own) == sorted(FIGURES)
 
 

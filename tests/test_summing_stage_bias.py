@@ -1,64 +1,30 @@
 """The summing_stage bias bench on a stand-in whose currents and folding-node voltages are known."""
 
 import os
-import re
-import subprocess
-import tomllib
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches" / "summing_stage_bias.sp"
-STAND_IN = Path(__file__).resolve().parent / "cases" / "summing_stage.spice"
-FIGURES = ["branch_ua", "servo_ua", "fold_top_a_v", "fold_top_b_v", "fold_bot_a_v", "fold_bot_b_v"]
+import blockbench
 
-# start-up file as signoff writes it for the kit
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+DECKS = ("summing_stage_bias",)
+FIGURES = ["branch_ua", "servo_ua", "fold_top_a_v", "fold_top_b_v", "fold_bot_a_v", "fold_bot_b_v"]
 
 
 def stand_in(drop=None, **values):
-    text = STAND_IN.read_text()
-    for key, value in values.items():
-        text, count = re.subn(rf"(?m)^(\.param {key}=)\S+$", rf"\g<1>{value}", text)
-        assert count == 1, f"stand-in has no parameter {key}"
-    if drop:
-        text, count = re.subn(rf"(?m)^{drop}\b.*\n", "", text)
-        assert count == 1, f"stand-in has no card {drop}"
-    return text
+    return blockbench.stand_in("summing_stage", drop, **values)
 
 
 def run(folder, cell):
-    """Run the deck at typical, 5 V, 27 C with the cell after the kit's models, as signoff does."""
+    """Run the deck with the cell after the kit's models, as signoff does."""
     # The bias replicas and the class-AB devices in the deck are the kit's, so the kit must be there.
     library = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     assert library.is_file(), f"no kit models at {library}"
-    title, body = DECK.read_text().split("\n", 1)
-    header = [title, f".lib {library} tt", ".param vdd=5.0 vdd_logic=1.8", ".temp 27", cell]
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "bench.sp").write_text("\n".join(header + [body]))
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    done = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=120)
-    log = done.stdout + done.stderr
-    values = {}
-    for name in FIGURES:
-        found = re.findall(rf"(?m)^{name} = (\S+)$", log)
-        if found:
-            values[name] = [float(value) for value in found]
-    return done.returncode, values
+    return blockbench.run(folder, "summing_stage_bias", cell, FIGURES, lines=[f".lib {library} tt"], timeout=120)
 
 
 def row():
-    rows = tomllib.loads((ROOT / "signoff" / "summing_stage.toml").read_text())["spec"]
-    (found,) = [row for row in rows if row["figure"] == "summing_stage_bias.branch_ua"]
-    return found["min"], found["max"]
+    return blockbench.row("summing_stage", "summing_stage_bias.branch_ua")
 
 
 def meets_row(value):

@@ -9,6 +9,18 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+proc place {name device x y args} {
+    box values [coord $x] [coord $y] [coord $x] [coord $y]
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+}
+
+proc place_turned {name device x y args} {
+    place $name $device $x $y {*}$args
+    select cell $name
+    rotate 90
+    select clear
+}
+
 proc width_of {l nf} {
     return [expr {$nf*$l + ($nf + 1)*$::end}]
 }

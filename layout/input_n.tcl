@@ -9,18 +9,6 @@ source [file join [file dirname [info script]] common.tcl]
 set end 0.29
 set island_gap 0.6
 
-proc place {name device x y args} {
-    box values [coord $x] [coord $y] [coord $x] [coord $y]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-}
-
-proc place_turned {name device x y args} {
-    place $name $device $x $y {*}$args
-    select cell $name
-    rotate 90
-    select clear
-}
-
 # p-tap on 5 V diffusion, contacted to metal1 over its whole length
 proc tap {x0 y0 x1 y1} {
     rect mvpsd $x0 $y0 $x1 $y1

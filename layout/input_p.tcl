@@ -13,14 +13,9 @@ set device_well_y 0.31
 set island_gap 0.6
 
 # x and y are the lower left corner of the diffusion
-proc place {name device x y args} {
+proc place_pfet {name device x y args} {
     box values [coord [expr {$x - $::device_well_x}]] [coord [expr {$y - $::device_well_y}]] \
         [coord [expr {$x - $::device_well_x}]] [coord [expr {$y - $::device_well_y}]]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-}
-
-proc place_resistor {name device x y args} {
-    box values [coord $x] [coord $y] [coord $x] [coord $y]
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
 }
 
@@ -102,13 +97,13 @@ foreach kind {A B B A} {
     foreach part {dummy half dummy} {
         if {$part eq "dummy"} {
             incr dummies
-            place m2_dummy_$dummies pfet_g5v0d10v5 $x $diff_y w $pair_w l $pair_l nf 1 guard 0 botc 0
+            place_pfet m2_dummy_$dummies pfet_g5v0d10v5 $x $diff_y w $pair_w l $pair_l nf 1 guard 0 botc 0
             dummy_ties $x $diff_y $pair_w $pair_l $ring_top
             set x [expr {$x + $dummy_width + $island_gap}]
             continue
         }
         incr count($kind)
-        place m2[string tolower $kind]_$count($kind) pfet_g5v0d10v5 $x $diff_y \
+        place_pfet m2[string tolower $kind]_$count($kind) pfet_g5v0d10v5 $x $diff_y \
             w $pair_w l $pair_l nf 6 guard 0 botc 0
         for {set j 0} {$j <= 6} {incr j} {
             if {$j % 2} {
@@ -157,13 +152,13 @@ set x $tail_x0
 set units 0
 foreach kind {T T T T T D T T T T T} {
     if {$kind eq "D"} {
-        place mt0 pfet_g5v0d10v5 $x $diff_y w $tail_w l $tail_l nf 1 guard 0 botc 0
+        place_pfet mt0 pfet_g5v0d10v5 $x $diff_y w $tail_w l $tail_l nf 1 guard 0 botc 0
         set drain [strip_x $x $tail_l 1]
         rect metal1 [expr {$drain - 0.115}] [expr {$tail_top - 0.4}] [expr {$drain + 0.115}] \
             [expr {$tail_gate_y + 0.23}]
     } else {
         incr units
-        place mt_$units pfet_g5v0d10v5 $x $diff_y w $tail_w l $tail_l nf 1 guard 0 botc 0
+        place_pfet mt_$units pfet_g5v0d10v5 $x $diff_y w $tail_w l $tail_l nf 1 guard 0 botc 0
         strip_via [strip_x $x $tail_l 1] {*}$tail_strap
     }
     set tail_source [strip_x $x $tail_l 0]
@@ -190,7 +185,7 @@ set names {rs_dummy_1 rsa rsb rs_dummy_2}
 for {set k 0} {$k < 4} {incr k} {
     set rs_x($k) [expr {$rs_group_x + $k*$rs_pitch}]
     set rs_middle($k) [expr {$rs_x($k) + 1.425}]
-    place_resistor [lindex $names $k] res_high_po_2p85 $rs_x($k) $rs_y l 12.33 guard 0
+    place [lindex $names $k] res_high_po_2p85 $rs_x($k) $rs_y l 12.33 guard 0
 }
 
 # sources along the pair's top into the tops of Rsa and Rsb

@@ -10,18 +10,6 @@ set end 0.29
 set island_gap 0.6
 set device_gap 0.8
 
-proc place {name device x y args} {
-    box values [coord $x] [coord $y] [coord $x] [coord $y]
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
-}
-
-proc place_turned {name device x y args} {
-    place $name $device $x $y {*}$args
-    select cell $name
-    rotate 90
-    select clear
-}
-
 # Transistors are placed by the lower left corner of their diffusion. The generator places an nfet by its
 # poly, which reaches 0.13 um below the diffusion, and a pfet by its own n-well.
 proc nmos {name x y w l nf} {

@@ -12,17 +12,11 @@ from pathlib import Path
 
 import pytest
 
+from blockbench import SPICEINIT
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
-
-# start-up file as signoff writes it for the kit
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")

@@ -78,7 +78,7 @@ make crossings    # each block's shortest bench at the crossings of the specific
 The project needs the `signoff` command, ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`
 (`sky130A`), plus Python with pytest for the bench tests. Only a run whose last line is SIGNOFF PASS is
 signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
-`.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time. That clean-clone run took 222 s on 8 cores.
+`.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time (the rows, the faults and the tests, without the build).
 
 ## Layout of the repository
 

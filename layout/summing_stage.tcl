@@ -106,6 +106,24 @@ proc short_resistor {x y length} {
     rect metal1 [expr {$x + 0.3}] [expr {$y + 0.975}] [expr {$x + $length - 0.3}] [expr {$y + 1.875}]
 }
 
+# D A B D resistors of 2.85 um, turned, one above the other, each with one end tied across to tie_x, the
+# dummies shorted: returns k and the y of resistor k for k = 0 to 3
+proc resistor_row {prefix x y l length tie_x} {
+    set pitch [expr {2.85 + 1.0}]
+    set names [list ${prefix}_dummy_1 ${prefix}a ${prefix}b ${prefix}_dummy_2]
+    set positions {}
+    for {set k 0} {$k < 4} {incr k} {
+        set at [expr {$y + $k*$pitch}]
+        place_turned [lindex $names $k] res_high_po_2p85 $x $at l $l guard 0
+        rect metal1 $tie_x [expr {$at + 0.4}] [expr {$x + 1.6}] [expr {$at + 2.45}]
+        if {$k == 0 || $k == 3} {
+            short_resistor $x $at $length
+        }
+        lappend positions $k $at
+    }
+    return $positions
+}
+
 # outline: substrate ring, bottom mirror rows, NMOS cascodes and clamps, then the n-well with the PMOS
 set ring_width 1.0
 set left_x -1.8
@@ -178,17 +196,8 @@ foreach row {1 2} {
 set rd4_x 0.2
 set rd4_l 17.32
 set rd4_length [expr {$rd4_l - 0.16 + 2*2.16}]
-set resistor_pitch [expr {2.85 + 1.0}]
-set names {rd4_dummy_1 rd4a rd4b rd4_dummy_2}
-for {set k 0} {$k < 4} {incr k} {
-    set rd4_at($k) [expr {$rd4_y + $k*$resistor_pitch}]
-    place_turned [lindex $names $k] res_high_po_2p85 $rd4_x $rd4_at($k) l $rd4_l guard 0
-    # vss ends to the ring
-    rect metal1 $left_x [expr {$rd4_at($k) + 0.4}] [expr {$rd4_x + 1.6}] [expr {$rd4_at($k) + 2.45}]
-}
-foreach k {0 3} {
-    short_resistor $rd4_x $rd4_at($k) $rd4_length
-}
+# vss ends to the ring
+array set rd4_at [resistor_row rd4 $rd4_x $rd4_y $rd4_l $rd4_length $left_x]
 
 # NMOS cascodes side by side, then the PMOS-only clamps and their switches (10 um fingers)
 set small_w 10
@@ -283,16 +292,8 @@ set content_left [expr {$nring_left + $ring_width + 0.8}]
 set rd3_x $content_left
 set rd3_l 23.02
 set rd3_length [expr {$rd3_l - 0.16 + 2*2.16}]
-set names {rd3_dummy_1 rd3a rd3b rd3_dummy_2}
-for {set k 0} {$k < 4} {incr k} {
-    set rd3_at($k) [expr {$rd3_y + $k*$resistor_pitch}]
-    place_turned [lindex $names $k] res_high_po_2p85 $rd3_x $rd3_at($k) l $rd3_l guard 0
-    # vdd ends to the n-well ring
-    rect metal1 $nring_left [expr {$rd3_at($k) + 0.4}] [expr {$rd3_x + 1.6}] [expr {$rd3_at($k) + 2.45}]
-}
-foreach k {0 3} {
-    short_resistor $rd3_x $rd3_at($k) $rd3_length
-}
+# vdd ends to the n-well ring
+array set rd3_at [resistor_row rd3 $rd3_x $rd3_y $rd3_l $rd3_length $nring_left]
 set rd3_head [expr {$rd3_x + $rd3_length - 1.08}]
 
 # PMOS cascodes side by side, then the keeper MK2 and MK1

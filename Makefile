@@ -11,9 +11,9 @@ CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point lev
   bias_monitor step_normal step_p_only
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test offsets-200 crossings clean
+.PHONY: all netlist layout logic layout-png test offsets-200 crossings clean
 
-all: netlist layout
+all: netlist layout logic
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
 	done
@@ -35,6 +35,15 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
 
+# Register and its tester for the step benches' mode load in d_cosim, one program for each mode frame
+logic: build/logic/step_n_only.vvp build/logic/step_p_only.vvp
+
+build/logic/step_n_only.vvp: MODE_FRAME = C2
+build/logic/step_p_only.vvp: MODE_FRAME = C1
+build/logic/step_%.vvp: benches/step_mode_tester.sv logic/test_mode_register.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ -Pstep_mode_tester.MODE=8\'h$(MODE_FRAME) $^
+
 # Pictures of the layouts for the docs, committed together with render.py
 layout-png: $(LAYOUTS:%=doc/layout/%.png)
 
@@ -42,7 +51,7 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 	@mkdir -p doc/layout
 	$(PYTHON_EXE) layout/render.py $< $@
 
-test: netlist layout
+test: netlist layout logic
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -56,14 +65,14 @@ test: netlist layout
 
 # Offset sigma of each pair over 200 mismatch samples at typical, outside CI: with the core extracted, then
 # with every block from its schematic (about 7 and 3 minutes on two cores)
-offsets-200: netlist layout
+offsets-200: netlist layout logic
 	signoff sim -j 2 --out build/signoff/offsets-200 --corner typical --samples 200 \
 	  signoff/courail.toml offset_n offset_p
 	signoff sim -j 2 --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
 	  signoff/courail.toml offset_n offset_p
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: netlist layout
+crossings: netlist layout logic
 	@for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/courail-crossings.toml $$bench || exit 1; \
 	done

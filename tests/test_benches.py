@@ -78,9 +78,14 @@ class Run:
 
 
 def run_bench(folder, bench, cell, vdd=5.0, vdd_logic=1.8, input_side=None,
-              include="cells/courail.spice"):
-    """Run a bench deck with the cell's text in place of its include, as signoff would with the real cell."""
+              include="cells/courail.spice", edits=()):
+    """Run a bench deck with the cell's text in place of its include, as signoff would with the real cell,
+    and $ROOT as the project's root."""
     deck = (BENCHES / f"{bench}.sp").read_text()
+    for old, new in edits:
+        assert old in deck, f"{bench} has no {old}"
+        deck = deck.replace(old, new)
+    deck = deck.replace("$ROOT", str(ROOT))
     card = f".include {include}"
     assert re.search(rf"(?m)^{re.escape(card)}\s*$", deck), f"{bench} no longer includes {include}"
     deck = re.sub(rf"(?m)^{re.escape(card)}\s*$", lambda _: cell, deck)
@@ -338,6 +343,44 @@ def test_step_overshoot_first_order(tmp_path, bench):
     run = run_bench(tmp_path, bench, courail())
     assert run.figure("overshoot_pct") == pytest.approx(0, abs=0.01)
     assert not fails_row(f"{bench}.overshoot_pct", run.figure("overshoot_pct"))
+
+
+MODE_FRAMES = {"step_n_only": "c2", "step_p_only": "c1"}
+
+
+def mode_logic(folder, bench, mode):
+    """The bench's register and tester compiled for another mode frame, as (deck text, replacement) edits."""
+    folder.mkdir(parents=True, exist_ok=True)
+    # ngspice lowers the case of the whole deck, quoted paths too, so the folder and mode stay in lower case
+    assert str(folder) == str(folder).lower()
+    program = folder / f"{bench}_{mode}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), f"-Pstep_mode_tester.MODE=8'h{mode}",
+                    str(BENCHES / "step_mode_tester.sv"), str(ROOT / "logic" / "test_mode_register.sv")],
+                   check=True)
+    return [(f"$ROOT/build/logic/{bench}.vvp", str(program))]
+
+
+@pytest.mark.parametrize("bench", list(MODE_FRAMES))
+def test_step_mode_loaded_through_the_register(tmp_path, bench):
+    """The bench's own mode frame reaches the pins through the register."""
+    run = run_bench(tmp_path, bench, courail(), edits=mode_logic(tmp_path, bench, MODE_FRAMES[bench]))
+    assert run.figure("mode_loaded") == 1
+    assert run.figure("settle_us") < 2
+
+
+@pytest.mark.parametrize("bench", list(MODE_FRAMES))
+@pytest.mark.parametrize("mode", ["c3", "other", "c4", "d2"])
+def test_step_mode_not_loaded(tmp_path, bench, mode):
+    """The other pair's mode, a refused both-off frame, normal mode with the monitor on or a frame with a wrong
+    prefix leave the step's mode unset, which fails both rows."""
+    if mode == "other":
+        mode = {"step_n_only": "c1", "step_p_only": "c2"}[bench]
+    run = run_bench(tmp_path, bench, courail(), edits=mode_logic(tmp_path, bench, mode))
+    assert run.figure("mode_loaded") == 0
+    assert run.figure("settle_us") == 10
+    assert run.figure("overshoot_pct") == 100
+    assert fails_row(f"{bench}.settle_us", 10)
+    assert fails_row(f"{bench}.overshoot_pct", 100)
 
 
 @pytest.mark.parametrize("bench", STEP_BENCHES)

@@ -61,9 +61,9 @@ an LVS match, and one row on the block alone on its extracted netlist), each SIG
 ![summing_stage](doc/layout/summing_stage.png)
 
 Each block's shortest bench was also run at the crossings of the specification's ranges outside CI, and every
-figure meets its row there; `doc/crossings.rst` has the figures. The Verilog-A model, the test-mode register,
-the tester procedure and the datasheet are not built yet, so their rows are open. `signoff/pending` lists every
-open row and part with its reason.
+figure meets its row there; `doc/crossings.rst` has the figures. The Verilog-A model, the test-mode register
+and the datasheet are not built yet, so their rows are open. `signoff/pending` lists every open row and part
+with its reason. `doc/tester.md` describes the production tester's procedure.
 
 ## Use
 
@@ -76,8 +76,8 @@ make crossings    # each block's shortest bench at the crossings of the specific
 ```
 
 The project needs the `signoff` command, ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`
-(`sky130A`), plus Python with pytest for the bench tests. Only a run whose last line is SIGNOFF PASS is
-signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
+(`sky130A`), plus Python with pytest and Icarus Verilog (`iverilog` and `vvp`) for the tests. Only a run whose
+last line is SIGNOFF PASS is signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
 `.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time (the rows, the faults and the tests, without the build).
 
 ## Layout of the repository
@@ -89,5 +89,6 @@ signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make tes
 | `benches/` | one ngspice deck a bench |
 | `signoff/` | the sign-off configurations (the amplifier and each drawn block), the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
+| `tester/` | the production tester's procedure (Python, standard library only) |
 | `tests/` | measurement tests, their stand-in circuits in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the crossings, notes on each design failure met, and the layout pictures |

@@ -450,3 +450,16 @@ def test_fake_register_follows_rtl(testbench, tmp_path):
     for byte, bits in sequence:
         assert rtl.frame(bits) == fake.frame(bits), f"frame 0x{byte:02X} of {len(bits)} clocks"
         assert (rtl.n_off, rtl.p_off, rtl.bias_monitor) == (fake.n_off, fake.p_off, fake.bias_monitor)
+
+
+def test_rtl_tests_fail_without_icarus(tmp_path):
+    """With iverilog and vvp off the PATH the RTL tests must fail, never skip."""
+    environment = {"PATH": str(tmp_path), "PYTHONDONTWRITEBYTECODE": "1"}
+    result = subprocess.run(
+        [sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "-k", "test_rtl_loads_each_mode",
+         str(Path(__file__))],
+        capture_output=True, text=True, cwd=ROOT, env=environment, timeout=120)
+    summary = result.stdout.strip().splitlines()[-1]
+    assert result.returncode == 1, result.stdout
+    assert re.fullmatch(r"\d+ deselected, 12 errors in [\d.]+s", summary), summary
+    assert "Icarus Verilog (iverilog, vvp) is not on PATH" in result.stdout

@@ -8,6 +8,9 @@ export VERILOG_FILES = $(REGISTER_ROOT)/logic/test_mode_register.sv
 export SDC_FILE = $(REGISTER_ROOT)/logic/flow/register.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# The flow reads the period from the SDC's text, which names it through a variable, so it is given here
+export ABC_CLOCK_PERIOD_IN_PS = 100000
+
 # Timing corners: slow at 100 C and 1.60 V, fast at -40 C and 1.95 V, around vdd_logic 1.62 to 1.98 V
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast

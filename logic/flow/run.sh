@@ -3,7 +3,9 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/../.." && pwd)
-work=$(mkdir -p "${1:-${SIGNOFF_DIR:-$root/build/flow/register}}" && cd "${1:-${SIGNOFF_DIR:-$root/build/flow/register}}" && pwd)
+work=${1:-${SIGNOFF_DIR:-$root/build/flow/register}}
+mkdir -p "$work"
+work=$(cd "$work" && pwd)
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
 cores=${REGISTER_FLOW_CORES:-1}
 start=$(date +%s)
@@ -19,7 +21,7 @@ make -f "$flow_home/Makefile" FLOW_HOME="$flow_home" WORK_HOME="$work" \
 }
 
 # corner_slack.tcl runs inside the final report and writes register_slack.rpt
-echo "flow_wall_s = $(( $(date +%s) - start ))"
+echo "flow wall time: $(( $(date +%s) - start )) s"
 python3 "$root/logic/flow/flow_figures.py" \
   "$work/reports/sky130hd/test_mode_register/base/register_slack.rpt" \
   "$work/logs/sky130hd/test_mode_register/base/5_2_route.json"

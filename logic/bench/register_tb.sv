@@ -264,6 +264,12 @@ module register_tb;
         send_byte(8'hC1);
         send_byte(8'h00);
         expect_readback(8'hB8 | 8'h02);
+        // The refused flag outlives the keys, so the same read shows it until a mode is applied.
+        case_name = "read before mode frame, refused";
+        send_byte(8'hA5);
+        send_byte(8'h5A);
+        send_byte(8'h00);
+        expect_readback(8'hA8 | 8'h02);
         case_name = "read before mode frame";
         set_mode(3'b010);
         send_byte(8'hA5);

@@ -11,9 +11,9 @@ CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point lev
   bias_monitor step_normal step_p_only
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout layout-png test offsets-200 crossings clean
+.PHONY: all netlist layout model model-records layout-png test offsets-200 crossings clean
 
-all: netlist layout
+all: netlist layout model
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
 	done
@@ -35,6 +35,13 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@
 
+model: build/model/courail.osdi
+
+build/model/courail.osdi: model/courail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # Pictures of the layouts for the docs, committed together with render.py
 layout-png: $(LAYOUTS:%=doc/layout/%.png)
 
@@ -42,7 +49,7 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 	@mkdir -p doc/layout
 	$(PYTHON_EXE) layout/render.py $< $@
 
-test: netlist layout
+test: netlist layout model
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

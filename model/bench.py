@@ -30,6 +30,10 @@ GM_STEP = 1e-3
 OFFSET_LEVEL = {"n": 3.5, "p": 1.5}
 
 
+ERROR_LINE = re.compile(r"\s*(error|warning from checkvalid|.*singular matrix|.*timestep too small|.*no such vector)",
+                        re.IGNORECASE)
+
+
 class SimulationError(Exception):
     pass
 
@@ -45,8 +49,7 @@ def simulate(folder, name, deck):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}")
-    bad = [line for line in log.splitlines() if re.match(r"\s*(Error|error:|.*singular matrix|.*Timestep too small)",
-                                                         line)]
+    bad = [line for line in log.splitlines() if ERROR_LINE.match(line)]
     if bad:
         raise SimulationError(f"{name}: {bad[0].strip()}")
     return log

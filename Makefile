@@ -69,6 +69,12 @@ offsets-200: netlist layout
 	signoff sim -j 2 --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
 	  signoff/courail.toml offset_n offset_p
 
+# Long records of the model at typical, outside CI: DC error in 1 mV steps, input noise from 1 Hz to 1 MHz, a
+# step sequence through the three modes, and the project's step, DC and noise benches on the model and the
+# transistors. The results go to build/model/records.
+model-records: netlist layout model
+	signoff sim --out build/signoff/model-records model/records.toml records
+
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlist layout
 	@for bench in $(CROSSING_BENCHES); do \

@@ -15,6 +15,7 @@ from measure import (MeasurementError, capacitance, columns, figures, interpolat
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "courail.osdi"
 LOAD_CAPACITANCE = 20e-12
+LOAD_RESISTANCE = 10e3
 
 # start-up file as signoff writes it for the kit, plus the compiled model
 SPICEINIT = """set num_threads=1
@@ -30,7 +31,7 @@ GM_STEP = 1e-3
 OFFSET_LEVEL = {"n": 3.5, "p": 1.5}
 
 
-ERROR_LINE = re.compile(r"\s*(error|warning from checkvalid|.*singular matrix|.*timestep too small|.*no such vector)",
+ERROR_LINE = re.compile(r"\s*(error\b|warning from checkvalid|.*singular matrix|.*timestep too small|.*no such vector)",
                         re.IGNORECASE)
 
 
@@ -174,6 +175,50 @@ wrdata {kind}_noise.txt inoise_spectrum
 """
 
 
+def open_top():
+    """cells/courail.spice as courail_open, with the two output gates brought out as ports."""
+    text = (ROOT / "cells" / "courail.spice").read_text()
+    text, count = re.subn(r"(?m)^\.subckt courail (.*)$", r".subckt courail_open \1 gate_p gate_n", text)
+    if count != 1:
+        raise SimulationError("cells/courail.spice no longer holds one .subckt courail")
+    return re.sub(r"(?m)^\.ends courail$", ".ends courail_open", text)
+
+
+def first_stage_deck(header, netlist, point):
+    """The amplifier with out held at its operating point, so its loop is open and its bias unchanged."""
+    return f"""courail first stage, out held at the operating point
+.include {header}
+.include {netlist}
+{open_top()}
+vdd vdd 0 {{vdd}}
+vlogic vdd_logic 0 {{vdd_logic}}
+vref_supply ref_supply 0 {{vdd}}
+iref ref_supply iref 10u
+dref_clamp iref ref_supply clamp
+.model clamp d(n=0.05 xti=0 eg=0)
+rn_off n_off 0 1k
+rp_off p_off 0 1k
+rbias_monitor bias_monitor 0 1k
+rbias_out ibias_out ref_supply 100k
+vin in_source 0 dc {{vdd/2}} ac 1
+rin in_source inp 50
+vout out 0 {point['out_v']}
+xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out gate_p gate_n courail_open
+vmid mid 0 {{vdd/2}}
+cload out mid 20p
+rload out mid 10k
+.control
+save v(gate_p) v(gate_n) v(inp) v(out)
+
+* gate swing per volt of differential input, far below the first stage's pole
+ac lin 1 0.1 0.1
+let gate_gain = real((v(gate_p) + v(gate_n))/2/(v(inp) - v(out)))
+echo "gate_gain = $&gate_gain"
+.endc
+.end
+"""
+
+
 def output_stage_deck(header, netlist, point):
     return f"""courail output stage at the amplifier's operating point
 .include {header}
@@ -211,18 +256,24 @@ echo "out_real = $&out_real"
 """
 
 
-def loop_deck(header, top):
-    """benches/loop.sp at mid-supply around TOP (the transistors' top cell or the model's), loop gain written."""
-    title, body = (ROOT / "benches" / "loop.sp").read_text().split("\n", 1)
+def project_deck(bench, header, top, parameters=""):
+    """benches/BENCH.sp around TOP (the transistors' top cell or the model's), with HEADER and PARAMETERS."""
+    title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
     body, count = re.subn(r"(?m)^\.include cells/courail\.spice$", lambda match: top, body)
     if count != 1:
-        raise SimulationError("benches/loop.sp no longer includes cells/courail.spice once")
-    body, count = re.subn(r"(?m)^(let loop_gain = .*)$",
+        raise SimulationError(f"benches/{bench}.sp no longer includes cells/courail.spice once")
+    return f"{title}\n.include {header}\n{parameters}\n{body}"
+
+
+def loop_deck(header, top):
+    """benches/loop.sp at mid-supply, its loop gain written out."""
+    deck = project_deck("loop", header, top, ".param input_side=0")
+    deck, count = re.subn(r"(?m)^(let loop_gain = .*)$",
                           r"\1\nlet loop_real = real(loop_gain)\nlet loop_imag = imag(loop_gain)\n"
-                          r"wrdata loop_gain.txt loop_real loop_imag", body)
+                          r"wrdata loop_gain.txt loop_real loop_imag", deck)
     if count != 1:
         raise SimulationError("benches/loop.sp no longer defines loop_gain once")
-    return f"{title}\n.include {header}\n.param input_side=0\n{body}"
+    return deck
 
 
 def model_top(card):
@@ -279,6 +330,14 @@ def output_stage(folder, header, netlist, point):
             "c_gate": capacitance(values["gate_imag"], 1e6)}
 
 
+def first_stage(folder, header, netlist, point, gm_total):
+    gain = figures(simulate(folder, "first_stage", first_stage_deck(header, netlist, point)),
+                   ["gate_gain"])["gate_gain"]
+    if gain >= 0:
+        raise MeasurementError(f"the gates rise with the input (gain {gain}), a wrong-sign first stage")
+    return {"r_first": -gain/gm_total}
+
+
 def characterise(folder, header, netlist, vdd):
     """Every block simulation at one corner: the model's parameters and the figures they came from."""
     prepare(folder, osdi=False)
@@ -287,12 +346,14 @@ def characterise(folder, header, netlist, vdd):
                      "fold_bot_b_v"])
     pairs = {kind: pair(folder, kind, header, netlist, point, vdd) for kind in ("n", "p")}
     stage = output_stage(folder, header, netlist, point)
+    first = first_stage(folder, header, netlist, point, pairs["n"]["gm_mid"] + pairs["p"]["gm_mid"])
     parameters = {
         "gm_n": pairs["n"]["gm"], "gm_p": pairs["p"]["gm"],
         "on_n": pairs["n"]["centre"], "width_n": pairs["n"]["width"],
         "off_p": pairs["p"]["centre"], "width_p": pairs["p"]["width"],
         "offset_n": pairs["n"]["offset"], "offset_p": pairs["p"]["offset"],
         "isat_n": pairs["n"]["isat"], "isat_p": pairs["p"]["isat"],
+        "r_first": first["r_first"],
         "c_first": stage["c_gate"], "c_miller": stage["miller"],
         "gm_out": stage["gm_out"], "g_out": stage["g_out"], "c_out": stage["c_out"],
         "white_n": pairs["n"]["white"], "flicker_n": pairs["n"]["flicker"],
@@ -335,6 +396,9 @@ def main():
         "offset_n_mv": parameters["offset_n"]*1e3, "offset_p_mv": parameters["offset_p"]*1e3,
         "isat_n_ua": parameters["isat_n"]*1e6, "isat_p_ua": parameters["isat_p"]*1e6,
         "slew_v_per_us": (parameters["isat_n"] + parameters["isat_p"])/parameters["c_miller"]*1e-6,
+        "first_stage_mohm": parameters["r_first"]*1e-6,
+        "dc_gain_db": 20*math.log10(gm_total*parameters["r_first"]*parameters["gm_out"]
+                                    /(parameters["g_out"] + 1/LOAD_RESISTANCE)),
         "miller_pf": parameters["c_miller"]*1e12, "gm_out_ms": parameters["gm_out"]*1e3,
         "pole_mhz": parameters["gm_out"]/(2*math.pi*(LOAD_CAPACITANCE + parameters["c_out"]))/1e6,
         "gm_over_miller_mhz": gm_total/(2*math.pi*parameters["c_miller"])/1e6,

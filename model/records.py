@@ -8,8 +8,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import ROOT, SimulationError, characterise, model_card, model_top, prepare, simulate
-from measure import MeasurementError, columns
+from bench import ROOT, SimulationError, characterise, model_card, model_top, prepare, project_deck, simulate
+from measure import MeasurementError, columns, figures
 
 RECORDS = ROOT / "build" / "model" / "records"
 
@@ -25,6 +25,15 @@ EDGE = 10e-9
 SETTLE_BAND = 1e-3
 
 MODES = {(0, 0): "normal", (0, 1): "NMOS-only", (1, 0): "PMOS-only"}
+
+# the project's own benches, run on the model and on the transistors side by side
+SIDE_BY_SIDE = {
+    "step_normal": ["settle_rise_us", "settle_fall_us", "overshoot_pct"],
+    "step_n_only": ["settle_rise_us", "settle_fall_us", "overshoot_pct"],
+    "step_p_only": ["settle_rise_us", "settle_fall_us", "overshoot_pct"],
+    "dc_sweep": ["error_span_mv"],
+    "noise": ["noise_10khz_nv", "noise_10hz_nv"],
+}
 
 
 def bench_lines():
@@ -172,6 +181,21 @@ def main():
             table.write(f"{start},{mode},{level_from},{level_to},{settle*1e6:.4f},{overshoot:.3f}\n")
             print(f"step_{start}us_settle_us = {settle*1e6:.6g}")
             print(f"step_{start}us_overshoot_pct = {overshoot:.6g}")
+    # project benches, model and transistors
+    tops = {"model": top, "transistors": f".include {netlist}\n.include {ROOT}/cells/courail.spice"}
+    with open(RECORDS / "benches.csv", "w") as table:
+        table.write("bench,figure,model,transistors\n")
+        for name, wanted in SIDE_BY_SIDE.items():
+            found = {}
+            for side, cell in tops.items():
+                prepare(folder, osdi=side == "model")
+                log = simulate(folder, f"{name}_{side}", project_deck(name, header, cell, ".param input_side=0"))
+                found[side] = figures(log, wanted)
+            for figure in wanted:
+                table.write(f"{name},{figure},{found['model'][figure]:.6g},{found['transistors'][figure]:.6g}\n")
+                print(f"{name}_{figure}_model = {found['model'][figure]:.6g}")
+                print(f"{name}_{figure}_transistors = {found['transistors'][figure]:.6g}")
+
     for name in ("dc_error.log", "noise.log", "steps.log"):
         shutil.copy(folder / name, RECORDS / name)
 

@@ -218,3 +218,10 @@ def test_loop_deck_keeps_the_bench_and_writes_the_gain():
     assert "* top cell" in deck and ".include cells/courail.spice" not in deck
     assert "wrdata loop_gain.txt loop_real loop_imag" in deck
     assert "cload out mid 20p" in deck and "rload out mid 10k" in deck
+
+
+def test_figure_named_error_is_no_error_line(tmp_path):
+    bench.prepare(tmp_path, osdi=False)
+    log = bench.simulate(tmp_path, "named", "named\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nlet error_span_mv = v(a)\n"
+                         "echo \"error_span_mv = $&error_span_mv\"\n.endc\n.end\n")
+    assert figures(log, ["error_span_mv"]) == {"error_span_mv": 2.0}

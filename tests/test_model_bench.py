@@ -225,3 +225,84 @@ def test_figure_named_error_is_no_error_line(tmp_path):
     log = bench.simulate(tmp_path, "named", "named\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nlet error_span_mv = v(a)\n"
                          "echo \"error_span_mv = $&error_span_mv\"\n.endc\n.end\n")
     assert figures(log, ["error_span_mv"]) == {"error_span_mv": 2.0}
+
+
+# a pair block and the output stage from known simulator output
+
+def fake_pair_run(folder, kind, gm, centre, width, offset, gm_mid_scale=1.0, sat=100e-6):
+    rising = kind == "n"
+    level = [index*bench.LEVEL_STEP for index in range(101)]
+    plus = [gm*share(value, centre, width, rising)*bench.GM_STEP/2 for value in level]
+    write_columns(folder / f"{kind}_level_plus.txt", level, plus)
+    write_columns(folder / f"{kind}_level_minus.txt", level, [-value for value in plus])
+    step = [-0.01 + index*0.0002 for index in range(101)]
+    write_columns(folder / f"{kind}_offset.txt", step, [gm*(value + offset) for value in step])
+    frequency = decades(1, 1e6, 10)
+    write_columns(folder / f"{kind}_noise.txt", frequency, [math.sqrt(4e-16 + 1e-13/value) for value in frequency])
+    gm_mid = gm*share(2.5, centre, width, rising)*gm_mid_scale
+    return f"gm_mid = {gm_mid:.10e}\nsat_plus = {sat:.6e}\nsat_minus = {-sat:.6e}\n"
+
+
+@pytest.mark.parametrize("kind, centre", [("n", 1.2), ("p", 3.4)])
+def test_pair_from_known_output(tmp_path, monkeypatch, kind, centre):
+    log = fake_pair_run(tmp_path, kind, 300e-6, centre, 0.3, 1.5e-3)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, deck: log)
+    point = {"fold_top_a_v": 4.6, "fold_top_b_v": 4.6, "fold_bot_a_v": 0.45, "fold_bot_b_v": 0.45}
+    found = bench.pair(tmp_path, kind, "header", "netlist", point, 5.0)
+    assert found["gm"] == pytest.approx(300e-6, rel=2e-3)
+    assert found["centre"] == pytest.approx(centre, abs=5e-3)
+    assert found["width"] == pytest.approx(0.3, rel=3e-2)
+    assert found["offset"] == pytest.approx(1.5e-3, abs=1e-7)
+    assert found["isat"] == pytest.approx(100e-6)
+    assert found["white"] == pytest.approx(4e-16, rel=1e-4)
+    assert found["flicker"] == pytest.approx(1e-13, rel=1e-4)
+
+
+def test_pair_with_swapped_outputs_fails(tmp_path, monkeypatch):
+    log = fake_pair_run(tmp_path, "n", 300e-6, 1.2, 0.3, 0.0, gm_mid_scale=-1.0)
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, deck: log)
+    point = {"fold_top_a_v": 4.6, "fold_top_b_v": 4.6}
+    with pytest.raises(MeasurementError):
+        bench.pair(tmp_path, "n", "header", "netlist", point, 5.0)
+
+
+def test_pair_with_missing_noise_fails(tmp_path, monkeypatch):
+    log = fake_pair_run(tmp_path, "p", 300e-6, 3.4, 0.3, 0.0)
+    (tmp_path / "p_noise.txt").unlink()
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, deck: log)
+    point = {"fold_bot_a_v": 0.45, "fold_bot_b_v": 0.45}
+    with pytest.raises(MeasurementError):
+        bench.pair(tmp_path, "p", "header", "netlist", point, 5.0)
+
+
+POINT = {"out_v": 2.5, "gate_p_v": 4.2, "gate_n_v": 0.78, "fold_top_b_v": 4.56, "fold_bot_b_v": 0.47}
+
+
+def stage_log(gm_out, miller_pf, out_pf, conductance):
+    omega = 2*math.pi*1e6
+    return (f"gm_out = {gm_out}\ngate_imag = {omega*0.3e-12}\nmiller_imag = {omega*miller_pf*1e-12}\n"
+            f"out_imag = {omega*out_pf*1e-12}\nout_real = {conductance}\n")
+
+
+def test_output_stage_from_known_output(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, deck: stage_log(3.8e-3, 14.8, 15.0, 87e-6))
+    found = bench.output_stage(tmp_path, "header", "netlist", POINT)
+    assert found["miller"] == pytest.approx(14.8e-12, rel=1e-9)
+    assert found["c_out"] == pytest.approx(0.2e-12, rel=1e-6)
+    assert found["gm_out"] == pytest.approx(3.8e-3)
+    assert found["c_gate"] == pytest.approx(0.3e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(-3.8e-3, 14.8, 15.0, 87e-6), (3.8e-3, -14.8, 15.0, 87e-6),
+                                    (3.8e-3, 14.8, 15.0, -87e-6)])
+def test_output_stage_with_a_wrong_sign_fails(tmp_path, monkeypatch, values):
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, deck: stage_log(*values))
+    with pytest.raises(MeasurementError):
+        bench.output_stage(tmp_path, "header", "netlist", POINT)
+
+
+def test_output_stage_with_a_missing_figure_fails(tmp_path, monkeypatch):
+    log = stage_log(3.8e-3, 14.8, 15.0, 87e-6).replace("miller_imag", "miller")
+    monkeypatch.setattr(bench, "simulate", lambda folder, name, deck: log)
+    with pytest.raises(MeasurementError):
+        bench.output_stage(tmp_path, "header", "netlist", POINT)

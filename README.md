@@ -61,8 +61,13 @@ an LVS match, and one row on the block alone on its extracted netlist), each SIG
 ![summing_stage](doc/layout/summing_stage.png)
 
 Each block's shortest bench was also run at the crossings of the specification's ranges outside CI, and every
-figure meets its row there; `doc/crossings.rst` has the figures. The Verilog-A model, the test-mode register,
-the tester procedure and the datasheet are not built yet, so their rows are open. `signoff/pending` lists every
+figure meets its row there; `doc/crossings.rst` has the figures. The test-mode register, the tester procedure and
+the datasheet are not built yet, so their rows are open.
+
+The Verilog-A model `model/courail.va` is set at each corner from block simulations by the model bench, and
+its unity-gain bandwidth at mid-supply is within 6.01 % of the transistors' at every corner and temperature
+(worst at fast, 125 C; `signoff sim ... model` at each corner on commit 59bf7cc). `doc/model.md` has its
+equations, parameters, records and the known differences. `signoff/pending` lists every
 open row and part with its reason.
 
 ## Use
@@ -73,9 +78,11 @@ make test         # what CI runs: every configuration in signoff/ through signof
 make layout-png   # pictures of the drawn blocks in doc/layout, with $PYTHON_EXE (it needs the klayout module)
 make offsets-200  # offset sigma of each pair over 200 mismatch samples at typical, outside CI
 make crossings    # each block's shortest bench at the crossings of the specification's ranges, outside CI
+make model        # the Verilog-A model, compiled with OpenVAF into build/model/courail.osdi
+make model-records  # long records of the model at typical into build/model/records, outside CI
 ```
 
-The project needs the `signoff` command, ngspice, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`
+The project needs the `signoff` command, ngspice, OpenVAF, xschem, Magic, Netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`
 (`sky130A`), plus Python with pytest for the bench tests. Only a run whose last line is SIGNOFF PASS is
 signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make test` prints the pending list.
 `.ci/run` installs what CI needs and then runs `make test`, which prints its own wall time (the rows, the faults and the tests, without the build).
@@ -87,6 +94,7 @@ signed off. Until every part is built the verdict is SIGNOFF OPEN, and `make tes
 | `cells/` | one xschem schematic and symbol a leaf, and the hand-written top `courail.spice` |
 | `layout/` | one Magic Tcl script a drawn block, and the script that renders the pictures |
 | `benches/` | one ngspice deck a bench |
+| `model/` | the Verilog-A model, its command bench and readers, and the records script with its configuration |
 | `signoff/` | the sign-off configurations (the amplifier and each drawn block), the copy of the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, run outside CI |
 | `tests/` | measurement tests, their stand-in circuits in `tests/cases/` and the planted faults in `tests/faults/` |

@@ -11,9 +11,9 @@ CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point lev
   bias_monitor step_normal step_p_only
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout logic layout-png test offsets-200 crossings clean
+.PHONY: all netlist layout logic model model-records layout-png test offsets-200 crossings clean
 
-all: netlist layout logic
+all: netlist layout logic model
 	@for bench in $(MAIN_BENCHES); do \
 	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
 	done
@@ -44,6 +44,13 @@ build/logic/step_%.vvp: benches/step_mode_tester.sv logic/test_mode_register.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ -Pstep_mode_tester.MODE=8\'h$(MODE_FRAME) $^
 
+model: build/model/courail.osdi
+
+build/model/courail.osdi: model/courail.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
 # Pictures of the layouts for the docs, committed together with render.py
 layout-png: $(LAYOUTS:%=doc/layout/%.png)
 
@@ -51,7 +58,7 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 	@mkdir -p doc/layout
 	$(PYTHON_EXE) layout/render.py $< $@
 
-test: netlist layout logic
+test: netlist layout logic model
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -70,6 +77,12 @@ offsets-200: netlist layout logic
 	  signoff/courail.toml offset_n offset_p
 	signoff sim -j 2 --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
 	  signoff/courail.toml offset_n offset_p
+
+# Long records of the model at typical, outside CI: DC error in 1 mV steps, input noise from 1 Hz to 1 MHz, a
+# step sequence through the three modes, and the project's step, DC and noise benches on the model and the
+# transistors. The results go to build/model/records.
+model-records: netlist layout model
+	signoff sim --out build/signoff/model-records model/records.toml records
 
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: netlist layout logic

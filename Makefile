@@ -11,7 +11,7 @@ CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point lev
   bias_monitor step_normal step_p_only
 PYTHON_EXE ?= python3
 
-.PHONY: all netlist layout logic model model-records layout-png datasheet-curves test offsets-200 crossings clean
+.PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings clean
 
 all: netlist layout logic model
 	@for bench in $(MAIN_BENCHES); do \
@@ -61,6 +61,11 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 # The datasheet's curves at typical, outside CI, committed together with curves.py (it needs matplotlib)
 datasheet-curves: netlist layout logic
 	python3 doc/datasheet/curves.py
+
+# The datasheet's table of rows from the values of the last runs of every configuration, RUN naming them
+datasheet-rows:
+	python3 doc/datasheet/rows.py --run "$(RUN)" \
+	  $(foreach config,$(CONFIGS),$(config)=build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
 
 test: netlist layout logic model
 	@start=$$(date +%s); status=0; \

@@ -63,14 +63,10 @@ def prepare(folder, osdi=True):
 
 # Decks
 
-def amplifier_op_deck(header, netlist):
-    return f"""courail operating point, buffer at mid-supply
-.include {header}
-.include {netlist}
-.include {ROOT}/cells/courail.spice
-vdd vdd 0 {{vdd}}
-vlogic vdd_logic 0 {{vdd_logic}}
-vref_supply ref_supply 0 {{vdd}}
+# supplies, reference and test inputs of the loop bench, normal mode
+BENCH_SUPPLIES = """vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vref_supply ref_supply 0 {vdd}
 iref ref_supply iref 10u
 dref_clamp iref ref_supply clamp
 .model clamp d(n=0.05 xti=0 eg=0)
@@ -78,7 +74,15 @@ rn_off n_off 0 1k
 rp_off p_off 0 1k
 rbias_monitor bias_monitor 0 1k
 rbias_out ibias_out ref_supply 100k
-vin in_source 0 {{vdd/2}}
+"""
+
+
+def amplifier_op_deck(header, netlist):
+    return f"""courail operating point, buffer at mid-supply
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/courail.spice
+{BENCH_SUPPLIES}vin in_source 0 {{vdd/2}}
 rin in_source inp 50
 xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out courail
 vmid mid 0 {{vdd/2}}
@@ -190,17 +194,7 @@ def first_stage_deck(header, netlist, point):
 .include {header}
 .include {netlist}
 {open_top()}
-vdd vdd 0 {{vdd}}
-vlogic vdd_logic 0 {{vdd_logic}}
-vref_supply ref_supply 0 {{vdd}}
-iref ref_supply iref 10u
-dref_clamp iref ref_supply clamp
-.model clamp d(n=0.05 xti=0 eg=0)
-rn_off n_off 0 1k
-rp_off p_off 0 1k
-rbias_monitor bias_monitor 0 1k
-rbias_out ibias_out ref_supply 100k
-vin in_source 0 dc {{vdd/2}} ac 1
+{BENCH_SUPPLIES}vin in_source 0 dc {{vdd/2}} ac 1
 rin in_source inp 50
 vout out 0 {point['out_v']}
 xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out gate_p gate_n courail_open

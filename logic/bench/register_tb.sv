@@ -9,16 +9,7 @@ module register_tb;
     localparam int RANDOM_FRAMES = 3000;
     localparam int MAX_REPORTED = 30;
 
-    logic reset_n = 1'b1;
-    logic test_clk = 1'b0;
-    logic test_select = 1'b0;
-    logic test_sdi = 1'b0;
-    wire  test_sdo, n_off, p_off, bias_monitor;
-
-    test_mode_register dut (
-        .reset_n(reset_n), .test_clk(test_clk), .test_select(test_select), .test_sdi(test_sdi),
-        .test_sdo(test_sdo), .n_off(n_off), .p_off(p_off), .bias_monitor(bias_monitor)
-    );
+    `include "register_dut.svh"
 
     always #(HALF_PERIOD) test_clk = ~test_clk;
 

@@ -11,7 +11,7 @@ runs=("$@")
 work=${SIGNOFF_DIR:-$root/build/bench}
 mkdir -p "$work"
 
-iverilog -g2012 -o "$work/$bench.vvp" "$root/logic/bench/$bench.sv" "$root/logic/test_mode_register.sv"
+iverilog -g2012 -I "$root/logic/bench" -o "$work/$bench.vvp" "$root/logic/bench/$bench.sv" "$root/logic/test_mode_register.sv"
 
 # A run counts only if it ends with its figure line, so a crash or a stopped run fails here
 for plusargs in "${runs[@]}"; do

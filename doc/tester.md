@@ -15,11 +15,9 @@ offsets = measure_offsets(link, instrument, ("pmos", "nmos"))
 
 ## Serial link
 
-test_clk runs continuously at 10 MHz. A frame is 8 bits, MSB first, and test_sdi is sampled on the rising
-edges of test_clk while test_select is high. The register judges a frame on the first rising edge with
-test_select low, so at least one rising edge with test_select low must separate two frames. During every
-frame test_sdo shifts out the status as it stood at the frame's start. It changes on falling edges, and the
-tester samples it on the same rising edges as test_sdi.
+The frames, the readback byte and the edges of test_clk on which test_sdi and test_sdo are sampled are defined
+in the register map of the courail datasheet. In short, test_clk runs continuously at 10 MHz, one call of the
+link clocks one 8-bit frame, and at least one rising edge with test_select low separates two frames.
 
 ## Loading a mode
 

@@ -224,8 +224,8 @@ the register as a refused mode frame.
 | test_sdo | sampled at the rising edge with 20 ns setup and 2 ns hold |
 
 The routed register (`logic/flow/run.sh`, stock OpenROAD flow on sky130_fd_sc_hd with the ss 100 C 1.60 V and
-ff -40 C 1.95 V libraries and a 5 % derate) has 243 cells in a 90 um x 90 um die. Its worst slacks are in the
-table above.
+ff -40 C 1.95 V libraries and a 5 % derate) has 243 cells in a 90 um x 90 um die (`logic/flow/run.sh` on
+commit c882623, whose register equals that of 12f48dc). Its worst slacks from run 4 are in the table above.
 
 ## Tester procedure
 
@@ -260,7 +260,8 @@ a 100 us sequence through the three modes.
 ## Layout
 
 input_n, input_p and summing_stage are drawn in Magic and simulated from their extracted layouts inside the
-amplifier. The other five leaves are simulated from their schematics.
+amplifier. The other five leaves are simulated from their schematics. The areas are those that the blocks'
+own configurations printed (input_n.area_um2 and so on) in their runs on the circuits of commit 12f48dc.
 
 | Block | Area |
 |---|---|

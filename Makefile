@@ -10,6 +10,9 @@ MAIN_BENCHES := follow step_normal supply_current loop
 CROSSING_BENCHES := input_n_gm input_p_gm summing_stage_bias operating_point level_shifter mode_check \
   bias_monitor step_normal step_p_only
 PYTHON_EXE ?= python3
+# The tests run on the distribution's Python, with pytest from its package python3-pytest (see .ci/run), whichever
+# python3 comes first on PATH; they need Python 3.11 or later (tomllib)
+PYTEST ?= /usr/bin/python3 -m pytest
 
 .PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings clean
 
@@ -75,17 +78,17 @@ test: netlist layout logic model
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== bench measurement tests"; \
-	python3 -m pytest -q tests || status=1; \
+	$(PYTEST) -q tests || status=1; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-# Offset sigma of each pair over 200 mismatch samples at typical, outside CI: with the core extracted, then
-# with every block from its schematic (about 7 and 3 minutes on two cores)
+# Offset sigma of each pair over 200 mismatch samples at typical, outside CI, in its test mode and in normal mode
+# where it works alone: with the core extracted, then with every block from its schematic
 offsets-200: netlist layout logic
-	signoff sim -j 2 --out build/signoff/offsets-200 --corner typical --samples 200 \
-	  signoff/courail.toml offset_n offset_p
-	signoff sim -j 2 --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
-	  signoff/courail.toml offset_n offset_p
+	signoff sim --out build/signoff/offsets-200 --corner typical --samples 200 \
+	  signoff/courail.toml offset_n offset_p offset_normal
+	signoff sim --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
+	  signoff/courail.toml offset_n offset_p offset_normal
 
 # Long records of the model at typical, outside CI: DC error in 1 mV steps, input noise from 1 Hz to 1 MHz, a
 # step sequence through the three modes, and the project's step, DC and noise benches on the model and the

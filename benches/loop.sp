@@ -84,19 +84,41 @@ while k < points - 1
   let k = k + 1
 end
 
+* Gain margin at every crossing of -180 degrees above the UGBW, either way, the smallest kept. Without any
+* crossing up to 1 GHz it is read at 1 GHz, which is less than the true margin once the gain falls.
+let gain_margin = -gain_db[points - 1]
+let k = 0
+while k < points - 1
+  let wrapped_low = phase_deg[k] - 360*floor(phase_deg[k]/360) - 360
+  let wrapped_high = phase_deg[k+1] - 360*floor(phase_deg[k+1]/360) - 360
+  let through = ((wrapped_low + 180)*(wrapped_high + 180) le 0) & (abs(wrapped_high - wrapped_low) lt 180)
+  let above = (real(frequency[k]) ge real(ugbw)) & (real(ugbw) gt 0)
+  if through & above
+    let share = (wrapped_low + 180)/(wrapped_low - wrapped_high + 1e-30)
+    let crossing_gain = gain_db[k] + share*(gain_db[k+1] - gain_db[k])
+    if -crossing_gain < gain_margin
+      let gain_margin = -crossing_gain
+    end
+  end
+  let k = k + 1
+end
+
 * The crossing phase is wrapped into (-360, 0], so a wrong-sign loop (-270) still fails while a
 * loop whose open-loop gain has a low-frequency right-half-plane pole (phase from -180 up to -90,
 * stable once closed) is judged at its crossing like any other. phase_1hz_deg flags that sign.
 if ugbw = 0
   let ugbw = 0
   let margin = 0
+  let gain_margin = 0
 end
 
 let ugbw_mhz = real(ugbw)/1e6
 let phase_margin_deg = real(margin)
 let phase_1hz_deg = real(phase_1hz_deg)
+let gain_margin_db = real(gain_margin)
 echo "ugbw_mhz = $&ugbw_mhz"
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "phase_1hz_deg = $&phase_1hz_deg"
+echo "gain_margin_db = $&gain_margin_db"
 .endc
 .end

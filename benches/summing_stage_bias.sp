@@ -2,28 +2,44 @@ courail summing_stage output-branch current and folding nodes, block alone
 
 vdd vdd 0 {vdd}
 
-* vbp: the bias tree's replica of a top source, a fifth of its width over about five times its resistance. The
-* tree sinks 4 uA from it always and 10 uA more while the NMOS tail is on, as it is here.
-xrvbp vdd vbp_s 0 sky130_fd_pr__res_high_po W=2 L=84.6 mult=1 m=1
-xmpvbp vbp vbp vbp_s vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=42 nf=1 ad=12.18 as=12.18 pd=84.58 ps=84.58
-+ nrd=0.0069048 nrs=0.0069048 sa=0 sb=0 sd=0 mult=1 m=1
-ivbp_idle vbp 0 4u
-ivbp_tail vbp 0 10u
+* vbp: the bias tree's replica of a top source, an eighth of its width over eight units of its resistor. The
+* tree sinks 7.5 uA from it always and 6.25 uA more while the NMOS tail is on, as it is here.
+xrvbp1 vdd rvbp1 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp2 rvbp1 rvbp2 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp3 rvbp2 rvbp3 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp4 rvbp3 rvbp4 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp5 rvbp4 rvbp5 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp6 rvbp5 rvbp6 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp7 rvbp6 rvbp7 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xrvbp8 rvbp7 vbp_s 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
+xmpvbp vbp vbp vbp_s vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
++ nrd=0.003625 nrs=0.003625 sa=0 sb=0 sd=0 mult=1 m=1
+ivbp_idle vbp 0 7.5u
+ivbp_tail vbp 0 6.25u
 
-* cascode biases, diodes over 40 kOhm as in the bias tree
-xrpc vdd pc_s 0 sky130_fd_pr__res_high_po W=2 L=250 mult=1 m=1
+* cascode biases, diodes over 51 and 42 kOhm as in the bias tree
+xrpc1 vdd rpc1 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc2 rpc1 rpc2 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc3 rpc2 rpc3 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc4 rpc3 rpc4 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc5 rpc4 rpc5 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc6 rpc5 rpc6 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc7 rpc6 rpc7 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
+xrpc8 rpc7 pc_s 0 sky130_fd_pr__res_high_po W=2.85 L=54.63 mult=1 m=1
 xmpc vbp_cas vbp_cas pc_s vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=25 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 + nrd=0.0116 nrs=0.0116 sa=0 sb=0 sd=0 mult=1 m=1
 ivbp_cas vbp_cas 0 10u
 ivbn_cas vdd vbn_cas 10u
 xmnc vbn_cas vbn_cas nc_s 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 + nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-xrnc nc_s 0 0 sky130_fd_pr__res_high_po W=2 L=250 mult=1 m=1
-
-* itail_p at the PMOS tail's gate, from input_p's diode
-xmtail itail_p itail_p vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 mult=1 m=1
-itail itail_p 0 10u
+xrnc1 nc_s rnc1 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc2 rnc1 rnc2 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc3 rnc2 rnc3 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc4 rnc3 rnc4 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc5 rnc4 rnc5 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc6 rnc5 rnc6 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc7 rnc6 rnc7 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
+xrnc8 rnc7 0 0 sky130_fd_pr__res_high_po W=2.85 L=44.77 mult=1 m=1
 
 * class-AB bias stacks, 10 uA each from the bias tree
 xmdp1 sp1 sp1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=60 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
@@ -38,21 +54,21 @@ xmdn1 sn1 sn1 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=15 nf=1 ad=4.35 as=4.35 p
 + nrd=0.019333 nrs=0.019333 sa=0 sb=0 sd=0 mult=1 m=1
 
 * twin floating source on the mirror branch
-xmtwp float_bot iab_p float_top vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xmtwd float_top float_top twn_d 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
-xmtwn twn_d iab_n float_bot 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.048333 nrs=0.048333 sa=0 sb=0 sd=0 mult=1 m=1
+xmtwp float_bot iab_p float_top vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
++ nrd=0.013182 nrs=0.013182 sa=0 sb=0 sd=0 mult=1 m=1
+xmtwd float_top float_top twn_d 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
++ nrd=0.026364 nrs=0.026364 sa=0 sb=0 sd=0 mult=1 m=1
+xmtwn twn_d iab_n float_bot 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=13.2 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
++ nrd=0.02197 nrs=0.02197 sa=0 sb=0 sd=0 mult=1 m=1
 
 * floating class-AB control on the output branch, behind the sensing source
 vbranch gate_p ab_p 0
-xmabp gate_n iab_p ab_p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-+ nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
-xmabd ab_p ab_p abn_d 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-+ nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 mult=1 m=1
-xmabn abn_d iab_n gate_n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-+ nrd=0.048333 nrs=0.048333 sa=0 sb=0 sd=0 mult=1 m=1
+xmabp gate_n iab_p ab_p vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=22 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
++ nrd=0.013182 nrs=0.013182 sa=0 sb=0 sd=0 mult=1 m=1
+xmabd ab_p ab_p abn_d 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=11 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
++ nrd=0.026364 nrs=0.026364 sa=0 sb=0 sd=0 mult=1 m=1
+xmabn abn_d iab_n gate_n 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=13.2 nf=1 ad=3.828 as=3.828 pd=26.98 ps=26.98
++ nrd=0.02197 nrs=0.02197 sa=0 sb=0 sd=0 mult=1 m=1
 
 * clamp stacks, off at rest
 xmcp1 cp cp vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -77,7 +93,7 @@ gservo_bot_a vdd fold_bot_a gate_n sn1 1m
 gservo_bot_b fold_bot_b vdd gate_n sn1 1m
 
 xdut vdd 0 vbp vbp_cas vbn_cas fold_top_a fold_top_b fold_bot_a fold_bot_b float_top float_bot gate_p gate_n
-+ itail_p 0 summing_stage
++ summing_stage
 
 .control
 save vbranch#branch fold_top_a fold_top_b fold_bot_a fold_bot_b gate_n sn1

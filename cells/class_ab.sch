@@ -24,13 +24,13 @@ C {devices/lab_pin.sym} 20 -280 2 0 {name=l5 lab=sp1}
 C {devices/lab_pin.sym} -20 -250 0 0 {name=l6 lab=iab_p}
 C {devices/lab_pin.sym} 20 -220 2 0 {name=l7 lab=iab_p}
 C {devices/lab_pin.sym} 20 -250 2 0 {name=l8 lab=vdd}
-T {matches MABp} 150 -275 0 0 0.25 0.25 {}
+T {pairs with MABp in the loop} 150 -275 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 250 0 0 {name=MDn2 L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 220 2 0 {name=l9 lab=iab_n}
 C {devices/lab_pin.sym} -20 250 0 0 {name=l10 lab=iab_n}
 C {devices/lab_pin.sym} 20 280 2 0 {name=l11 lab=sn1}
 C {devices/lab_pin.sym} 20 250 2 0 {name=l12 lab=vss}
-T {matches MABn} 150 225 0 0 0.25 0.25 {}
+T {pairs with MABn in the loop} 150 225 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 400 0 0 {name=MDn1 L=0.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 2 0 {name=l13 lab=sn1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=sn1}
@@ -38,29 +38,30 @@ C {devices/lab_pin.sym} 20 430 2 0 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 20 400 2 0 {name=l16 lab=vss}
 T {sets the NMOS output quiescent
 current, at the output NMOS density} 150 375 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -60 0 0 {name=MTWp L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -60 0 0 {name=MTWp L=0.5 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -90 2 0 {name=l17 lab=float_top}
 C {devices/lab_pin.sym} 420 -60 0 0 {name=l18 lab=iab_p}
 C {devices/lab_pin.sym} 460 -30 2 0 {name=l19 lab=float_bot}
 C {devices/lab_pin.sym} 460 -60 2 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 60 0 0 {name=MTWn L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 60 0 0 {name=MTWn L=0.5 W=13.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 30 2 0 {name=l21 lab=twn_d}
 C {devices/lab_pin.sym} 420 60 0 0 {name=l22 lab=iab_n}
 C {devices/lab_pin.sym} 460 90 2 0 {name=l23 lab=float_bot}
 C {devices/lab_pin.sym} 460 60 2 0 {name=l24 lab=vss}
 T {twin floating source on the
 mirror branch} 590 -25 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -60 0 0 {name=MABp L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -60 0 0 {name=MABp L=0.5 W=22 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -90 2 0 {name=l25 lab=gate_p}
 C {devices/lab_pin.sym} 860 -60 0 0 {name=l26 lab=iab_p}
 C {devices/lab_pin.sym} 900 -30 2 0 {name=l27 lab=gate_n}
 C {devices/lab_pin.sym} 900 -60 2 0 {name=l28 lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 60 0 0 {name=MABn L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 60 0 0 {name=MABn L=0.5 W=13.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 30 2 0 {name=l29 lab=abn_d}
 C {devices/lab_pin.sym} 860 60 0 0 {name=l30 lab=iab_n}
 C {devices/lab_pin.sym} 900 90 2 0 {name=l31 lab=gate_n}
 C {devices/lab_pin.sym} 900 60 2 0 {name=l32 lab=vss}
-T {floating class-AB control} 1030 -25 0 0 0.25 0.25 {}
+T {floating class-AB control, 60 uA
+branch, 2.2 times the stack density} 1030 -25 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -400 0 0 {name=MCp1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -430 2 0 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 1300 -400 0 0 {name=l34 lab=cp}
@@ -101,12 +102,12 @@ C {devices/capa.sym} 1860 160 0 0 {name=Cw_sn1 m=1 value=5f}
 C {devices/lab_pin.sym} 1860 130 0 0 {name=l55 lab=sn1}
 C {devices/lab_pin.sym} 1860 190 0 0 {name=l56 lab=vss}
 T {estimated wire load} 1950 152 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 650 0 0 {name=MTWd L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 650 0 0 {name=MTWd L=0.5 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 620 2 0 {name=l57 lab=float_top}
 C {devices/lab_pin.sym} 420 650 0 0 {name=l58 lab=float_top}
 C {devices/lab_pin.sym} 460 680 2 0 {name=l59 lab=twn_d}
 C {devices/lab_pin.sym} 460 650 2 0 {name=l60 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 650 0 0 {name=MABd L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 650 0 0 {name=MABd L=0.5 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 620 2 0 {name=l61 lab=gate_p}
 C {devices/lab_pin.sym} 860 650 0 0 {name=l62 lab=gate_p}
 C {devices/lab_pin.sym} 900 680 2 0 {name=l63 lab=abn_d}

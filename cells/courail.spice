@@ -11,7 +11,7 @@ xin_p vdd inp inn itail_p fold_bot_a fold_bot_b vss input_p
 
 * summing stage and class-AB control
 xsum vdd vss vbp vbp_cas vbn_cas fold_top_a fold_top_b fold_bot_a fold_bot_b float_top float_bot
-+ gate_p gate_n itail_p n_kill summing_stage
++ gate_p gate_n summing_stage
 xab vdd vss iab_p iab_n float_top float_bot gate_p gate_n class_ab
 
 * output stage, Miller capacitors to the b folding nodes

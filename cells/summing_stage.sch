@@ -17,118 +17,72 @@ C {devices/iopin.sym} 2640 -700 0 0 {name=p10 lab=float_top}
 C {devices/iopin.sym} 2640 -670 0 0 {name=p11 lab=float_bot}
 C {devices/opin.sym} 2640 -640 0 0 {name=p12 lab=gate_p}
 C {devices/opin.sym} 2640 -610 0 0 {name=p13 lab=gate_n}
-C {devices/ipin.sym} -300 -430 0 0 {name=p14 lab=itail_p}
-C {devices/ipin.sym} -300 -400 0 0 {name=p15 lab=n_kill}
-C {sky130_fd_pr/res_high_po.sym} 20 -500 2 1 {name=Rd3a W=2.85 L=23.02 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 -500 2 1 {name=Rd3a W=2.85 L=25.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 -530 2 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 20 -470 2 0 {name=l2 lab=st_a}
 C {devices/lab_pin.sym} 0 -500 0 0 {name=l3 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -350 0 0 {name=M3a L=1 W=210 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -350 0 0 {name=M3a L=1 W=640 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -380 2 0 {name=l4 lab=st_a}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l5 lab=vbp}
 C {devices/lab_pin.sym} 20 -320 2 0 {name=l6 lab=fold_top_a}
 C {devices/lab_pin.sym} 20 -350 2 0 {name=l7 lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 460 -500 2 1 {name=Rd3b W=2.85 L=23.02 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 -500 2 1 {name=Rd3b W=2.85 L=25.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 -530 2 0 {name=l8 lab=vdd}
 C {devices/lab_pin.sym} 460 -470 2 0 {name=l9 lab=st_b}
 C {devices/lab_pin.sym} 440 -500 0 0 {name=l10 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -350 0 0 {name=M3b L=1 W=210 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 440 -350 0 0 {name=M3b L=1 W=640 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -380 2 0 {name=l11 lab=st_b}
 C {devices/lab_pin.sym} 420 -350 0 0 {name=l12 lab=vbp}
 C {devices/lab_pin.sym} 460 -320 2 0 {name=l13 lab=fold_top_b}
 C {devices/lab_pin.sym} 460 -350 2 0 {name=l14 lab=vdd}
-T {0.19 V at 70 uA, degenerates
+T {0.34 V at 110 uA, degenerates
 the top sources for noise} 590 -525 0 0 0.25 0.25 {}
-T {70 uA, 50 for the pair and 20
-for the branch} 590 -375 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -150 0 0 {name=M5a L=0.5 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+T {110 uA, above the whole 100 uA
+NMOS tail, so fold_top never
+collapses; 60 uA for the branch} 590 -375 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 880 -150 0 0 {name=M5a L=0.5 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -180 2 0 {name=l15 lab=fold_top_a}
 C {devices/lab_pin.sym} 860 -150 0 0 {name=l16 lab=vbp_cas}
 C {devices/lab_pin.sym} 900 -120 2 0 {name=l17 lab=float_top}
 C {devices/lab_pin.sym} 900 -150 2 0 {name=l18 lab=vdd}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -150 0 0 {name=M5b L=0.5 W=50 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1320 -150 0 0 {name=M5b L=0.5 W=150 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 -180 2 0 {name=l19 lab=fold_top_b}
 C {devices/lab_pin.sym} 1300 -150 0 0 {name=l20 lab=vbp_cas}
 C {devices/lab_pin.sym} 1340 -120 2 0 {name=l21 lab=gate_p}
 C {devices/lab_pin.sym} 1340 -150 2 0 {name=l22 lab=vdd}
-T {P cascodes, 20 uA branch} 1470 -175 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=30 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {P cascodes, 60 uA branch} 1470 -175 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 150 0 0 {name=M6a L=0.5 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 120 2 0 {name=l23 lab=float_bot}
 C {devices/lab_pin.sym} 860 150 0 0 {name=l24 lab=vbn_cas}
 C {devices/lab_pin.sym} 900 180 2 0 {name=l25 lab=fold_bot_a}
 C {devices/lab_pin.sym} 900 150 2 0 {name=l26 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 150 0 0 {name=M6b L=0.5 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1320 150 0 0 {name=M6b L=0.5 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1340 120 2 0 {name=l27 lab=gate_n}
 C {devices/lab_pin.sym} 1300 150 0 0 {name=l28 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 180 2 0 {name=l29 lab=fold_bot_b}
 C {devices/lab_pin.sym} 1340 150 2 0 {name=l30 lab=vss}
 T {N cascodes, gate_n can fall to
-0.5 V. M6a is narrower so that
-fold_bot_a sits at fold_bot_b
-despite its higher drain, which
-balances the PMOS-only clamps
-leakage at 125 C} 1470 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=M4a L=4 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+0.5 V} 1470 125 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=M4a L=3 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 320 2 0 {name=l31 lab=fold_bot_a}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l32 lab=float_bot}
 C {devices/lab_pin.sym} 20 380 2 0 {name=l33 lab=sb_a}
 C {devices/lab_pin.sym} 20 350 2 0 {name=l34 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 20 500 2 1 {name=Rd4a W=2.85 L=17.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 20 500 2 1 {name=Rd4a W=2.85 L=17.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 20 470 2 0 {name=l35 lab=sb_a}
 C {devices/lab_pin.sym} 20 530 2 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 0 500 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 350 0 0 {name=M4b L=4 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 350 0 0 {name=M4b L=3 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 320 2 0 {name=l38 lab=fold_bot_b}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l39 lab=float_bot}
 C {devices/lab_pin.sym} 460 380 2 0 {name=l40 lab=sb_b}
 C {devices/lab_pin.sym} 460 350 2 0 {name=l41 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 460 500 2 1 {name=Rd4b W=2.85 L=17.32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 500 2 1 {name=Rd4b W=2.85 L=17.07 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 460 470 2 0 {name=l42 lab=sb_b}
 C {devices/lab_pin.sym} 460 530 2 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 440 500 0 0 {name=l44 lab=vss}
-T {bottom mirror, 800 um2 for
-flicker, W/L 50 keeps M6a
-saturated} 590 325 0 0 0.25 0.25 {}
-T {0.15 V at 70 uA, within the
+T {bottom mirror, 720 um2 for flicker.
+L = 4 slowed the mirror pole and
+pushed the step overshoot to 10 %} 590 325 0 0 0.25 0.25 {}
+T {0.23 V at 110 uA, within the
 0.45 V folding headroom} 590 475 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -350 0 0 {name=MK1 L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -380 2 0 {name=l61 lab=vdd}
-C {devices/lab_pin.sym} 1740 -350 0 0 {name=l62 lab=itail_p}
-C {devices/lab_pin.sym} 1780 -320 2 0 {name=l63 lab=keep}
-C {devices/lab_pin.sym} 1780 -350 2 0 {name=l64 lab=vdd}
-T {30 uA, a copy of the PMOS tail,
-so it is off in NMOS-only mode} 1910 -375 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1760 -200 0 0 {name=MK2 L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 -230 2 0 {name=l65 lab=keep}
-C {devices/lab_pin.sym} 1740 -200 0 0 {name=l66 lab=fold_top_a}
-C {devices/lab_pin.sym} 1780 -170 2 0 {name=l67 lab=float_top}
-C {devices/lab_pin.sym} 1780 -200 2 0 {name=l68 lab=vdd}
-T {keeps the mirror branch fed while
-the NMOS pair pulls more than the top
-source from fold_top_a (falling steps)} 1910 -225 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 150 0 0 {name=MCa L=0.5 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 120 2 0 {name=l69 lab=fold_bot_a}
-C {devices/lab_pin.sym} 1740 150 0 0 {name=l70 lab=fold_bot_a}
-C {devices/lab_pin.sym} 1780 180 2 0 {name=l71 lab=clamp_a}
-C {devices/lab_pin.sym} 1780 150 2 0 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1760 300 0 0 {name=MSa L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1780 270 2 0 {name=l73 lab=clamp_a}
-C {devices/lab_pin.sym} 1740 300 0 0 {name=l74 lab=n_kill}
-C {devices/lab_pin.sym} 1780 330 2 0 {name=l75 lab=vss}
-C {devices/lab_pin.sym} 1780 300 2 0 {name=l76 lab=vss}
-T {PMOS-only mode: the top sources
-drop to 20 uA, so the folding
-nodes are clamped near one Vgs} 1910 275 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 150 0 0 {name=MCb L=0.5 W=100 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 120 2 0 {name=l77 lab=fold_bot_b}
-C {devices/lab_pin.sym} 2780 150 0 0 {name=l78 lab=fold_bot_b}
-C {devices/lab_pin.sym} 2820 180 2 0 {name=l79 lab=clamp_b}
-C {devices/lab_pin.sym} 2820 150 2 0 {name=l80 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 300 0 0 {name=MSb L=0.5 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2820 270 2 0 {name=l81 lab=clamp_b}
-C {devices/lab_pin.sym} 2780 300 0 0 {name=l82 lab=n_kill}
-C {devices/lab_pin.sym} 2820 330 2 0 {name=l83 lab=vss}
-C {devices/lab_pin.sym} 2820 300 2 0 {name=l84 lab=vss}
-T {otherwise the PMOS pair's 80 uA
-excess of a falling step charges
-the Miller capacitor} 2950 275 0 0 0.25 0.25 {}

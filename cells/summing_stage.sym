@@ -52,9 +52,3 @@ T {gate_p} 115 -45 0 1 0.2 0.2 {}
 B 5 137.5 -22.5 142.5 -17.5 {name=gate_n dir=out}
 L 4 140 -20 120 -20 {}
 T {gate_n} 115 -25 0 1 0.2 0.2 {}
-B 5 137.5 -2.5 142.5 2.5 {name=itail_p dir=in}
-L 4 140 0 120 0 {}
-T {itail_p} 115 -5 0 1 0.2 0.2 {}
-B 5 137.5 17.5 142.5 22.5 {name=n_kill dir=in}
-L 4 140 20 120 20 {}
-T {n_kill} 115 15 0 1 0.2 0.2 {}

@@ -5,6 +5,7 @@ import cmath
 import math
 import os
 import re
+import shutil
 import subprocess
 import tomllib
 from dataclasses import dataclass
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = Path(__file__).resolve().parent / "cases"
 
+# a d_cosim model's program, in the deck's sim_args
+COSIM_PROGRAM = re.compile(r'(?im)^(\.model\b.*\bsim_args\s*=\s*\[\s*")([^"]+)(")')
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)$")
 NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 BOLTZMANN = 1.380649e-23
@@ -77,10 +80,30 @@ class Run:
         return "\n".join(self.log.split("\n")[-40:])
 
 
+def local_programs(deck, folder):
+    """The deck with each d_cosim program copied into the run folder and named there by a relative, lower-case
+    path, as signoff puts the program in its run folder. ngspice lowers the case of the whole deck, sim_args
+    too, so a path with capitals would name no file, and the register would never load its mode."""
+    count = 0
+
+    def copy(match):
+        nonlocal count
+        program = Path(match[2])
+        if not program.is_absolute():
+            return match[0]
+        assert program.is_file(), f"{program} is missing (make logic builds the benches' programs)"
+        place = folder / f"cosim{count}.vvp"
+        count += 1
+        shutil.copyfile(program, place)
+        return f"{match[1]}./{place.name}{match[3]}"
+
+    return COSIM_PROGRAM.sub(copy, deck)
+
+
 def run_bench(folder, bench, cell, vdd=5.0, vdd_logic=1.8, input_side=None,
               include="cells/courail.spice", edits=()):
     """Run a bench deck with the cell's text in place of its include, as signoff would with the real cell,
-    and $ROOT as the project's root."""
+    and $ROOT as the project's root. The run folder's path may have capitals."""
     deck = (BENCHES / f"{bench}.sp").read_text()
     for old, new in edits:
         assert old in deck, f"{bench} has no {old}"
@@ -91,6 +114,7 @@ def run_bench(folder, bench, cell, vdd=5.0, vdd_logic=1.8, input_side=None,
     deck = re.sub(rf"(?m)^{re.escape(card)}\s*$", lambda _: cell, deck)
 
     folder.mkdir(parents=True, exist_ok=True)
+    deck = local_programs(deck, folder)
     title, body = deck.split("\n", 1)
     settings = [f".param vdd={vdd} vdd_logic={vdd_logic}", ".temp 27"]
     if input_side is not None:
@@ -134,16 +158,18 @@ FIGURES = {
     "follow": ["error_mv"],
     "level_shifter": ["rise_delay_ns", "fall_delay_ns", "out_rest_v", "out_low_v", "outb_low_v"],
     "level_shifter_rest": ["out_rest_v", "outb_rest_v"],
-    "loop": ["ugbw_mhz", "phase_margin_deg", "phase_1hz_deg"],
+    "loop": ["ugbw_mhz", "phase_margin_deg", "phase_1hz_deg", "gain_margin_db"],
     "mode_check": ["disabled_tail_pct", "working_tail_change_pct", "mode_error_mv"],
     "noise": ["noise_10khz_nv", "noise_10hz_nv"],
     "offset_n": ["offset_mv"],
     "offset_p": ["offset_mv"],
     "operating_point": ["cascode_p_vds_mv", "cascode_n_vds_mv", "iout_p_mid_ua", "iout_n_mid_ua",
                         "iout_p_high_ua", "iout_n_high_ua", "iq_deviation_pct", "iq_test_mode_deviation_pct"],
+    "overload": ["top_error_mv", "bottom_error_mv", "error_mv"],
     "startup": ["settle_us"],
     "step_n_only": ["settle_us", "overshoot_pct"],
-    "step_normal": ["settle_us", "overshoot_pct"],
+    "step_normal": ["settle_us", "overshoot_pct", "settle_low_us", "overshoot_low_pct", "settle_high_us",
+                    "overshoot_high_pct"],
     "step_p_only": ["settle_us", "overshoot_pct"],
     "supply_current": ["idd_ua"],
     "swing": ["rail_gap_mv"],
@@ -281,6 +307,9 @@ def settle_after_ramp(tau, ramp=10e-9, step=1.0, band=1e-3):
 
 STEP_BENCHES = ["step_normal", "step_n_only", "step_p_only"]
 
+# rising and falling edge of each bench's step in us (the middle step of step_normal)
+STEP_EDGES = {"step_normal": (10, 20), "step_n_only": (20, 30), "step_p_only": (20, 30)}
+
 
 @pytest.mark.parametrize("bench", STEP_BENCHES)
 @pytest.mark.parametrize("rise_tau, fall_tau", [(80e-9, 30e-9), (30e-9, 80e-9)])
@@ -326,9 +355,10 @@ OVERSHOOT_GBW = 2e6
 @pytest.mark.parametrize("rise_pole, fall_pole", [(2e6, 2.88e6), (2.88e6, 2e6)])
 def test_step_overshoot_each_edge(tmp_path, bench, rise_pole, fall_pole):
     """About 16.3 % on one edge and 9.5 % on the other: each edge reads its own, and overshoot_pct the larger.
-    The stand-in's second pole moves at 25 us, between the benches' edges at 20 us and 30 us."""
+    The stand-in's second pole moves half-way between the step's edges (15 us in step_normal, 25 us in the others)."""
+    rising, falling = STEP_EDGES[bench]
     cell = courail(dut_cint=1e-3 / (2 * math.pi * OVERSHOOT_GBW), dut_pole2=rise_pole, dut_pole2_late=fall_pole,
-                   dut_late_after="25u")
+                   dut_late_after=f"{(rising + falling) / 2}u")
     run = run_bench(tmp_path, bench, cell)
     rise, fall = ramp_overshoot_pct(OVERSHOOT_GBW, rise_pole), ramp_overshoot_pct(OVERSHOOT_GBW, fall_pole)
     assert run.figure("overshoot_rise_pct") == pytest.approx(rise, abs=0.1)
@@ -349,10 +379,9 @@ MODE_FRAMES = {"step_n_only": "c2", "step_p_only": "c1"}
 
 
 def mode_logic(folder, bench, mode):
-    """The bench's register and tester compiled for another mode frame, as (deck text, replacement) edits."""
+    """The bench's register and tester compiled for another mode frame, as (deck text, replacement) edits. The
+    folder may have capitals: run_bench copies the program into its run folder."""
     folder.mkdir(parents=True, exist_ok=True)
-    # ngspice lowers the case of the whole deck, quoted paths too, so the folder and mode stay in lower case
-    assert str(folder) == str(folder).lower()
     program = folder / f"{bench}_{mode}.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), f"-Pstep_mode_tester.MODE=8'h{mode}",
                     str(BENCHES / "step_mode_tester.sv"), str(ROOT / "logic" / "test_mode_register.sv")],
@@ -365,6 +394,27 @@ def test_step_mode_loaded_through_the_register(tmp_path, bench):
     """The bench's own mode frame reaches the pins through the register."""
     run = run_bench(tmp_path, bench, courail(), edits=mode_logic(tmp_path, bench, MODE_FRAMES[bench]))
     assert run.figure("mode_loaded") == 1
+    assert run.figure("settle_us") < 2
+
+
+@pytest.mark.parametrize("bench", list(MODE_FRAMES))
+@pytest.mark.parametrize("program", ["built", "compiled"])
+def test_step_mode_from_paths_with_capitals(tmp_path, bench, program):
+    """A clone or a temporary folder whose path has capitals still loads the mode: the program built by make logic
+    (copied here under a folder with capitals, as in such a clone), or one compiled for the test, is copied into
+    the run folder and named there by a relative path, which ngspice's lowering of the deck leaves intact."""
+    folder = tmp_path / "Clone With Capitals"
+    if program == "built":
+        built = ROOT / "build" / "logic" / f"{bench}.vvp"
+        assert built.is_file(), f"{built} is missing (make logic)"
+        (folder / "Build").mkdir(parents=True)
+        edits = [(f"$ROOT/build/logic/{bench}.vvp", str(shutil.copy(built, folder / "Build" / f"{bench}.vvp")))]
+    else:
+        edits = mode_logic(folder / "Logic", bench, MODE_FRAMES[bench].upper())
+    run = run_bench(folder / "Run", bench, courail(), edits=edits)
+    deck = (folder / "Run" / "bench.sp").read_text()
+    assert 'sim_args=["./cosim0.vvp"]' in deck
+    assert run.figure("mode_loaded") == 1, run.tail()
     assert run.figure("settle_us") < 2
 
 
@@ -393,29 +443,102 @@ def test_step_output_missing(tmp_path, bench):
     for name in ("overshoot_rise_pct", "overshoot_fall_pct", "overshoot_pct"):
         assert run.figure(name) == 100, name
     assert fails_row(f"{bench}.overshoot_pct", 100)
+    if bench == "step_normal":
+        for side in ("low", "high"):
+            assert run.figure(f"settle_{side}_us") == 10, side
+            assert run.figure(f"overshoot_{side}_pct") == 100, side
+            assert fails_row(f"step_normal.settle_{side}_us", 10)
+            assert fails_row(f"step_normal.overshoot_{side}_pct", 100)
+
+
+# step_normal's three steps: the stand-in's low range (below 1.75 V) holds the low step, 0.5 V to 1.5 V, and its
+# high range (above 3.25 V) the high step, 3.5 V to 4.5 V, while the middle step, 2 V to 3 V, lies between
+STEP_RANGES = {"dut_low_below": 1.75, "dut_high_above": 3.25}
+STEP_FIGURES = {"middle": ("settle_us", "overshoot_pct"), "low": ("settle_low_us", "overshoot_low_pct"),
+                "high": ("settle_high_us", "overshoot_high_pct")}
+
+
+@pytest.mark.parametrize("middle, low, high", [(60e-9, 150e-9, 400e-9), (150e-9, 400e-9, 60e-9)])
+def test_step_normal_settle_of_each_step(tmp_path, middle, low, high):
+    """A first-order lag of a different time constant in each input range: each step reads its own settling,
+    both edges alike, and a step slower than 2 us fails its row."""
+    cell = courail(**STEP_RANGES, dut_cint="20p", dut_gm_rise=20e-12 / middle, dut_gm_fall=20e-12 / middle,
+                   dut_gm_scale_low=middle / low, dut_gm_scale_high=middle / high)
+    run = run_bench(tmp_path, "step_normal", cell)
+    middle_us = settle_after_ramp(middle) * 1e6
+    assert run.figure("settle_rise_us") == pytest.approx(middle_us, abs=0.01)
+    assert run.figure("settle_fall_us") == pytest.approx(middle_us, abs=0.01)
+    for step, tau in (("middle", middle), ("low", low), ("high", high)):
+        settle, overshoot = STEP_FIGURES[step]
+        expected = settle_after_ramp(tau) * 1e6
+        assert run.figure(settle) == pytest.approx(expected, abs=0.01), step
+        assert fails_row(f"step_normal.{settle}", run.figure(settle)) == (expected > 2), step
+        assert run.figure(overshoot) == pytest.approx(0, abs=0.01), step
+
+
+@pytest.mark.parametrize("middle, low, high", [(2e6, 2.88e6, 4e6), (4e6, 2e6, 2.88e6)])
+def test_step_normal_overshoot_of_each_step(tmp_path, middle, low, high):
+    """A second pole of 2 MHz, 2.88 MHz or 4 MHz behind a 2 MHz gain-bandwidth, a different one in each input
+    range: about 16.3 %, 9.5 % and 4.3 %, each step its own, and above 10 % fails the step's row."""
+    cell = courail(**STEP_RANGES, dut_cint=1e-3 / (2 * math.pi * OVERSHOOT_GBW), dut_pole2=middle,
+                   dut_pole2_low=low, dut_pole2_high=high)
+    run = run_bench(tmp_path, "step_normal", cell)
+    expected = ramp_overshoot_pct(OVERSHOOT_GBW, middle)
+    assert run.figure("overshoot_rise_pct") == pytest.approx(expected, abs=0.1)
+    assert run.figure("overshoot_fall_pct") == pytest.approx(expected, abs=0.1)
+    for step, pole in (("middle", middle), ("low", low), ("high", high)):
+        settle, overshoot = STEP_FIGURES[step]
+        expected = ramp_overshoot_pct(OVERSHOOT_GBW, pole)
+        assert run.figure(overshoot) == pytest.approx(expected, abs=0.1), step
+        assert fails_row(f"step_normal.{overshoot}", run.figure(overshoot)) == (expected > 10), step
+        assert run.figure(settle) < 2, step
+
+
+@pytest.mark.parametrize("side", ["low", "high"])
+def test_step_normal_step_never_reached(tmp_path, side):
+    """An output clipped 1 V from one rail never reaches the lower input of the low step (0.5 V), or the upper
+    input of the high step (4.5 V): that step reads the whole 10 us hold time and the whole step as overshoot,
+    which fail its rows, while the middle step and the other one settle as usual."""
+    run = run_bench(tmp_path, "step_normal", courail(**{f"dut_gap_{side}": 1}))
+    settle, overshoot = STEP_FIGURES[side]
+    assert run.figure(settle) == 10
+    assert run.figure(overshoot) == 100
+    assert fails_row(f"step_normal.{settle}", 10) and fails_row(f"step_normal.{overshoot}", 100)
+    usual = settle_after_ramp(20e-9) * 1e6
+    for step in {"middle", "low", "high"} - {side}:
+        assert run.figure(STEP_FIGURES[step][0]) == pytest.approx(usual, abs=0.01), step
+        assert run.figure(STEP_FIGURES[step][1]) == pytest.approx(0, abs=0.01), step
 
 
 # loop
 
-def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, bump=0.0, bump_freq=20e6, bump_q=2.0,
-              rout=1e-3, cin=0.0):
-    """The stand-in's loop gain: integrator with finite gain, second pole, band-pass bump, then its output
-    resistance into the bench's 20 pF || 10 kOhm and the capacitance on inn."""
+def loop_gain(frequency, gm=1e-3, cint=20e-12, gain=1e6, pole2=1e12, pole3=1e12, allpass=1e12, bump=0.0,
+              bump_freq=20e6, bump_q=2.0, rout=1e-3, cin=0.0):
+    """The stand-in's loop gain: integrator with finite gain, second and third poles, three all-pass sections,
+    band-pass bump, then its output resistance into the bench's 20 pF || 10 kOhm and the capacitance on inn."""
     s = 2j * math.pi * frequency
     w0 = 2 * math.pi * bump_freq
     band_pass = (s / (bump_q * w0)) / (1 + s / (bump_q * w0) + (s / w0) ** 2)
+    lag = ((1 - s / (2 * math.pi * allpass)) / (1 + s / (2 * math.pi * allpass))) ** 3
     load = 1 / (1 / 10e3 + s * (20e-12 + cin))
-    return (gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) * (1 + bump * band_pass)
-            * load / (rout + load))
+    return (gm / (gm / gain + s * cint) / (1 + s / (2 * math.pi * pole2)) / (1 + s / (2 * math.pi * pole3)) * lag
+            * (1 + bump * band_pass) * load / (rout + load))
+
+
+def loop_phases(grid, **model):
+    """The loop gain on a grid of frequencies and its unwrapped phase in degrees."""
+    gains = [loop_gain(frequency, **model) for frequency in grid]
+    phases = [math.degrees(cmath.phase(gains[0]))]
+    for before, after in zip(gains, gains[1:]):
+        phases.append(phases[-1] + math.degrees(cmath.phase(after / before)))
+    return gains, phases
 
 
 def falling_crossings(**model):
     """(MHz, phase margin in degrees) at each fall of the loop gain through 0 dB, 1 Hz to 1 GHz."""
     grid = [10 ** (k / 1000) for k in range(9001)]
-    gains = [loop_gain(frequency, **model) for frequency in grid]
-    phases = [cmath.phase(gains[0])]
-    for before, after in zip(gains, gains[1:]):
-        phases.append(phases[-1] + cmath.phase(after / before))
+    gains, phases = loop_phases(grid, **model)
+    phases = [math.radians(phase) for phase in phases]
 
     found = []
     for k in range(len(grid) - 1):
@@ -429,19 +552,61 @@ def falling_crossings(**model):
     return found
 
 
+def phase_crossings(**model):
+    """(MHz, gain margin in dB) at each crossing of the phase through -180 degrees, wrapped, either way, from the
+    UGBW up to 1 GHz."""
+    falls = falling_crossings(**model)
+    if not falls:
+        return []
+    ugbw = falls[0][0] * 1e6
+    grid = [10 ** (k / 1000) for k in range(9001)]
+    gains, phases = loop_phases(grid, **model)
+    found = []
+    for k in range(len(grid) - 1):
+        # the odd multiple of 180 degrees between the two phases, if any
+        target = 360 * math.floor((max(phases[k], phases[k + 1]) + 180) / 360) - 180
+        if grid[k + 1] < ugbw or not min(phases[k], phases[k + 1]) <= target <= max(phases[k], phases[k + 1]):
+            continue
+        low, high, low_phase = grid[k], grid[k + 1], phases[k]
+        for _ in range(50):
+            middle = math.sqrt(low * high)
+            phase = low_phase + math.degrees(cmath.phase(loop_gain(middle, **model) / loop_gain(low, **model)))
+            if (phase - target) * (low_phase - target) > 0:
+                low, low_phase = middle, phase
+            else:
+                high = middle
+        if low >= ugbw:
+            found.append((low / 1e6, -20 * math.log10(abs(loop_gain(low, **model)))))
+    return found
+
+
+def gain_margin(**model):
+    """The smallest gain margin over the crossings, in dB, or the margin at 1 GHz without one, or 0 for a loop that
+    never crosses 0 dB."""
+    if not falling_crossings(**model):
+        return 0.0
+    crossings = phase_crossings(**model)
+    if not crossings:
+        return -20 * math.log10(abs(loop_gain(1e9, **model)))
+    return min(margin for _, margin in crossings)
+
+
 def loop_cell(model):
-    """The stand-in set to a loop_gain model (cint, pole2 and the bump)."""
+    """The stand-in set to a loop_gain model (cint, the poles, the all-pass sections and the bump)."""
     return courail(**{f"dut_{key}": value for key, value in model.items()})
 
 
 @pytest.mark.parametrize("input_side", [0, 1])
 def test_loop_two_poles(tmp_path, input_side):
-    """5 MHz gain-bandwidth and a second pole at 20 MHz: 4.86 MHz and 76.3 degrees."""
+    """5 MHz gain-bandwidth and a second pole at 20 MHz: 4.86 MHz and 76.3 degrees. The phase never reaches
+    -180 degrees, so the gain margin is read at 1 GHz, about 80 dB."""
     model = {"cint": 1e-3 / (2 * math.pi * 5e6), "pole2": 20e6}
     (ugbw, margin), = falling_crossings(**model)
+    assert phase_crossings(**model) == []
     run = run_bench(tmp_path, "loop", loop_cell(model), input_side=input_side)
     assert run.figure("ugbw_mhz") == pytest.approx(ugbw, rel=0.005)
     assert run.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
+    assert run.figure("gain_margin_db") == pytest.approx(-20 * math.log10(abs(loop_gain(1e9, **model))), abs=0.1)
 
 
 @pytest.mark.parametrize("shape, model", [
@@ -472,6 +637,7 @@ def test_loop_input_side(tmp_path):
     assert top.figure("phase_margin_deg") == pytest.approx(margin, abs=0.5)
     bottom = run_bench(tmp_path / "bottom", "loop", cell, input_side=-1)
     assert bottom.figure("ugbw_mhz") == 0
+    assert bottom.figure("gain_margin_db") == 0
 
 
 def test_loop_keeps_the_input_load(tmp_path):
@@ -504,12 +670,117 @@ def test_loop_phase_at_1hz(tmp_path, gain):
 
 @pytest.mark.parametrize("garble", [{"dut_polarity": -1}, {"dut_rout": "1T"}], ids=["inverted", "output_missing"])
 def test_loop_garbled(tmp_path, garble):
-    """Positive feedback, or no output, prints 0 for both figures, which fails both rows."""
+    """Positive feedback, or no output, prints 0 for the UGBW and both margins, which fails their rows."""
     run = run_bench(tmp_path, "loop", courail(**garble), input_side=0)
     assert run.figure("ugbw_mhz") == 0
     assert run.figure("phase_margin_deg") == 0
+    assert run.figure("gain_margin_db") == 0
     assert fails_row("loop.ugbw_mhz", 0) and fails_row("loop.phase_margin_deg", 0)
+    assert fails_row("loop.gain_margin_db", 0)
 
+
+# An integrator with two more poles: the phase crosses -180 degrees once, at sqrt(pole2 pole3), where the gain is
+# gbw / f / sqrt((1 + (f/pole2)^2) (1 + (f/pole3)^2)): 21.6 dB for 5 MHz, 20 MHz and 40 MHz (passes the 10 dB row),
+# 8 dB for 8 MHz, 10 MHz and 10 MHz (fails it)
+@pytest.mark.parametrize("gbw, pole2, pole3", [(5e6, 20e6, 40e6), (8e6, 10e6, 10e6)])
+def test_loop_gain_margin_third_pole(tmp_path, gbw, pole2, pole3):
+    """One crossing of -180 degrees: its gain margin, as a positive number of dB."""
+    model = {"cint": 1e-3 / (2 * math.pi * gbw), "pole2": pole2, "pole3": pole3}
+    crossing = math.sqrt(pole2 * pole3)
+    expected = 20 * math.log10(crossing / gbw * math.sqrt((1 + crossing ** 2 / pole2 ** 2)
+                                                          * (1 + crossing ** 2 / pole3 ** 2)))
+    (_, margin), = phase_crossings(**model)
+    assert margin == pytest.approx(expected, abs=0.05)
+    run = run_bench(tmp_path, "loop", loop_cell(model), input_side=0)
+    assert run.figure("gain_margin_db") == pytest.approx(margin, abs=0.1)
+    assert fails_row("loop.gain_margin_db", run.figure("gain_margin_db")) == (margin < 10)
+
+
+@pytest.mark.parametrize("shape, model", [
+    # three all-pass sections behind the integrator: -180 degrees near 54 MHz and -540 near 750 MHz
+    ("delay, first worse", {"allpass": 200e6}),
+    # the same with a bump near the second crossing, 30 times up at 600 MHz
+    ("delay and bump, second worse", {"allpass": 200e6, "bump": 30, "bump_freq": 600e6, "bump_q": 3}),
+    # a notch behind a second pole dips the phase below -180 degrees and brings it back
+    ("notch, down then up, first worse", {"pole2": 20e6, "bump": -0.9, "bump_freq": 40e6, "bump_q": 2}),
+])
+def test_loop_gain_margin_worst_crossing(tmp_path, shape, model):
+    """With two crossings of -180 degrees at gain margins at least 5 dB apart, the smaller is printed, whichever
+    crossing it is."""
+    model = {"cint": 1e-3 / (2 * math.pi * 5e6), **model}
+    crossings = phase_crossings(**model)
+    assert len(crossings) == 2, shape
+    (_, first), (_, second) = crossings
+    assert abs(first - second) > 5 and (first < second) == ("first worse" in shape), shape
+    run = run_bench(tmp_path, "loop", loop_cell(model), input_side=0)
+    assert run.figure("gain_margin_db") == pytest.approx(min(first, second), abs=0.1)
+
+
+# overload
+
+# The input returns from vdd at 12 us to vdd - 0.5 V at 12.1 us (from 0 at 29 us to 0.5 V at 29.1 us), passing the
+# stand-in's latch threshold 0.1 V inside the rail at 12.02 us (29.02 us), and the deck reads the output 5 us after
+# the return, at 17.1 us (34.1 us).
+LATCH_HELD_US = 17.1 - 12.02
+# closed-loop time constant of the stand-in, 20 pF / 1 mS
+LOOP_TAU = 20e-9
+
+
+def test_overload_recovers(tmp_path):
+    """A buffer that leaves each rail without a trace reads about 0 on both rails, and passes the row."""
+    run = run_bench(tmp_path, "overload", courail())
+    assert run.returncode == 0, run.tail()
+    for name in ("top_error_mv", "bottom_error_mv", "error_mv"):
+        assert run.figure(name) == pytest.approx(0, abs=0.01), name
+    assert not fails_row("overload.error_mv", run.figure("error_mv"))
+
+
+@pytest.mark.parametrize("vdd", [4.5, 5.0, 5.5])
+def test_overload_stuck_at_the_top(tmp_path, vdd):
+    """An input offset of 1 V left by the top overload holds the output at its clip 10 mV below vdd, 490 mV above
+    vdd - 0.5 V, at any supply, and fails the row. The same offset keeps the output from reaching 0.5 V before the
+    bottom overload, so that rail counts the whole 0.5 V."""
+    run = run_bench(tmp_path, "overload", courail(dut_latch_top=1), vdd=vdd)
+    assert run.figure("top_error_mv") == pytest.approx(490, abs=0.5)
+    assert run.figure("bottom_error_mv") == 500
+    assert run.figure("error_mv") == 500
+    assert fails_row("overload.error_mv", run.figure("error_mv"))
+
+
+def test_overload_stuck_at_the_bottom(tmp_path):
+    """An offset of 1 V down left by the bottom overload alone holds the output 10 mV above ground, 490 mV below
+    0.5 V: the bottom error reads it and the top error does not."""
+    run = run_bench(tmp_path, "overload", courail(dut_latch_bottom=1))
+    assert run.figure("top_error_mv") == pytest.approx(0, abs=0.01)
+    assert run.figure("bottom_error_mv") == pytest.approx(490, abs=0.5)
+    assert run.figure("error_mv") == pytest.approx(490, abs=0.5)
+    assert fails_row("overload.error_mv", run.figure("error_mv"))
+
+
+@pytest.mark.parametrize("side", ["top", "bottom"])
+@pytest.mark.parametrize("tau_us", [1, 2])
+def test_overload_slow_recovery(tmp_path, side, tau_us):
+    """A 500 mV offset that decays over tau once the input leaves the rail, followed by the loop, is 500 mV
+    exp(-5.08 us / tau) / (1 - 20 ns / tau) at the reading: about 39.8 mV for 2 us and 3.2 mV for 1 us, each on
+    its own rail."""
+    run = run_bench(tmp_path, "overload", courail(**{f"dut_latch_{side}": 0.5, "dut_latch_tau": f"{tau_us}u"}))
+    tau = tau_us * 1e-6
+    expected = 500 * math.exp(-LATCH_HELD_US * 1e-6 / tau) / (1 - LOOP_TAU / tau)
+    other = {"top": "bottom", "bottom": "top"}[side]
+    assert run.figure(f"{side}_error_mv") == pytest.approx(expected, rel=0.01)
+    assert run.figure(f"{other}_error_mv") < 0.05 * expected
+    assert run.figure("error_mv") == pytest.approx(expected, rel=0.01)
+    assert fails_row("overload.error_mv", run.figure("error_mv"))
+
+
+
+def test_overload_output_missing(tmp_path):
+    """An open output sits at mid-supply before and after each overload, so it never reaches its input there and
+    each rail counts the whole 0.5 V."""
+    run = run_bench(tmp_path, "overload", courail(dut_rout="1T"))
+    assert run.figure("top_error_mv") == 500
+    assert run.figure("bottom_error_mv") == 500
+    assert fails_row("overload.error_mv", run.figure("error_mv"))
 
 # noise
 

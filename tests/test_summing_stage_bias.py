@@ -33,10 +33,10 @@ def meets_row(value):
 
 
 def test_known_branch_and_folding_nodes(tmp_path):
-    """70 uA sources against 50 uA pair currents leave 20 uA, and each folding node reads its own voltage."""
+    """110 uA sources against 50 uA pair currents leave 60 uA, and each folding node reads its own voltage."""
     code, values = run(tmp_path, stand_in())
     assert code == 0
-    assert values["branch_ua"] == [pytest.approx(20, rel=1e-3)]
+    assert values["branch_ua"] == [pytest.approx(60, rel=1e-3)]
     assert values["servo_ua"] == [pytest.approx(0, abs=0.01)]
     assert values["fold_top_a_v"] == [pytest.approx(4.60, abs=1e-4)]
     assert values["fold_top_b_v"] == [pytest.approx(4.57, abs=1e-4)]
@@ -45,18 +45,18 @@ def test_known_branch_and_folding_nodes(tmp_path):
     assert meets_row(values["branch_ua"][0])
 
 
-@pytest.mark.parametrize("top, bottom, servo", [("74u", "66u", 4), ("66u", "74u", -4)])
+@pytest.mark.parametrize("top, bottom, servo", [("114u", "106u", 4), ("106u", "114u", -4)])
 def test_unbalanced_stage(tmp_path, top, bottom, servo):
-    """Sources 8 uA apart: the servo moves each pair current by half the difference, and the branch reads 20 uA."""
+    """Sources 8 uA apart: the servo moves each pair current by half the difference, and the branch reads 60 uA."""
     code, values = run(tmp_path, stand_in(dut_top=top, dut_bottom=bottom))
     assert code == 0
-    assert values["branch_ua"] == [pytest.approx(20, rel=1e-3)]
+    assert values["branch_ua"] == [pytest.approx(60, rel=1e-3)]
     assert values["servo_ua"] == [pytest.approx(servo, rel=1e-2)]
 
 
-@pytest.mark.parametrize("current, branch", [("62u", 12), ("80u", 30)])
+@pytest.mark.parametrize("current, branch", [("94u", 44), ("130u", 80)])
 def test_branch_outside_the_row_fails(tmp_path, current, branch):
-    """12 uA and 30 uA down the branch read as such and fail the row."""
+    """44 uA and 80 uA down the branch read as such and fail the row."""
     code, values = run(tmp_path, stand_in(dut_top=current, dut_bottom=current))
     assert code == 0
     assert values["branch_ua"] == [pytest.approx(branch, rel=1e-3)]

@@ -41,8 +41,8 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .subckt courail vdd vss inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out
 
 * amplifier: sign, integrator gm for rising and falling error, DC gain, second pole and its value after
-* dut_late_after, gain bump, pair offsets and ranges, clip distance from each rail, output resistance (1T for
-* an open output), capacitance on inn
+* dut_late_after, third pole, corner of three all-pass sections (a stand-in for a delay), gain bump, pair offsets
+* and ranges, clip distance from each rail, output resistance (1T for an open output), capacitance on inn
 .param dut_polarity=1
 .param dut_gm_rise=1m
 .param dut_gm_fall=1m
@@ -51,6 +51,8 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_pole2=1e12
 .param dut_pole2_late=1e12
 .param dut_late_after=1
+.param dut_pole3=1e12
+.param dut_allpass=1e12
 .param dut_bump=0
 .param dut_bump_freq=20Meg
 .param dut_bump_q=2
@@ -62,6 +64,21 @@ xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .param dut_gap_high=10m
 .param dut_rout=1m
 .param dut_cin=0
+
+* input ranges: below dut_low_below and above dut_high_above the integrator's gm is scaled and the second pole
+* replaced, as a pair that works alone near a rail would (by default no input is in either range)
+.param dut_low_below=-1
+.param dut_high_above=10
+.param dut_gm_scale_low=1
+.param dut_gm_scale_high=1
+.param dut_pole2_low=1e12
+.param dut_pole2_high=1e12
+
+* overload latch: once the input has been within 0.1 V of vdd (or of vss), an input offset of this many volts
+* toward that rail, which decays with the time constant dut_latch_tau once the input is back inside
+.param dut_latch_top=0
+.param dut_latch_bottom=0
+.param dut_latch_tau=1
 
 * input noise: white from a series resistor, and a low-frequency part from a resistor behind a pole
 .param dut_rnoise=10k
@@ -137,11 +154,26 @@ eadd inp_sum inp_noisy low vss 1
 * pairs share the common-mode range, and a test mode removes one
 bweight_n weight_n vss v = (1 - v(n_dis,vss))/(1 + exp(-(v(inp,vss) - dut_pair_n_min)/0.05))
 bweight_p weight_p vss v = (1 - v(p_dis,vss))/(1 + exp(-(v(vdd,vss) - dut_pair_p_headroom - v(inp,vss))/0.05))
-berror error vss v = dut_polarity*(v(weight_n,vss)*(v(inp_sum,inn) + dut_vos_n)
-+ + v(weight_p,vss)*(v(inp_sum,inn) + dut_vos_p))/max(v(weight_n,vss) + v(weight_p,vss), 1)
+berror error vss v = dut_polarity*(v(weight_n,vss)*(v(inp_sum,inn) + dut_vos_n + v(latch_offset,vss))
++ + v(weight_p,vss)*(v(inp_sum,inn) + dut_vos_p + v(latch_offset,vss)))/max(v(weight_n,vss) + v(weight_p,vss), 1)
 
-* integrator, its gm set apart for rising and falling error
-bgm vss x i = v(on,vss)*(v(error,vss) > 0 ? dut_gm_rise : dut_gm_fall)*v(error,vss)
+* overload latch: each state charges within about 1 ns while the input is past its threshold, and decays over
+* dut_latch_tau after; the offset adds to each pair's
+bover_top vss latch_top i = 1m*(1 - v(latch_top,vss))*(0.5 + 0.5*tanh((v(inp,vss) - v(vdd,vss) + 0.1)/0.01))
+bover_bottom vss latch_bottom i = 1m*(1 - v(latch_bottom,vss))*(0.5 - 0.5*tanh((v(inp,vss) - 0.1)/0.01))
+clatch_top latch_top vss 1p
+clatch_bottom latch_bottom vss 1p
+rlatch_top latch_top vss {dut_latch_tau/1p} noisy=0
+rlatch_bottom latch_bottom vss {dut_latch_tau/1p} noisy=0
+blatch_offset latch_offset vss v = dut_latch_top*v(latch_top,vss) - dut_latch_bottom*v(latch_bottom,vss)
+
+* input ranges, as weights from 0 to 1
+brange_low range_low vss v = 0.5 - 0.5*tanh((v(inp,vss) - dut_low_below)/0.04)
+brange_high range_high vss v = 0.5 + 0.5*tanh((v(inp,vss) - dut_high_above)/0.04)
+brange_gm range_gm vss v = 1 + v(range_low,vss)*(dut_gm_scale_low - 1) + v(range_high,vss)*(dut_gm_scale_high - 1)
+
+* integrator, its gm set apart for rising and falling error and scaled in the input ranges
+bgm vss x i = v(on,vss)*(v(error,vss) > 0 ? dut_gm_rise : dut_gm_fall)*v(range_gm,vss)*v(error,vss)
 rint x vss {dut_gain/dut_gm_rise} noisy=0
 cint x vss {dut_cint}
 boff x vss i = (1 - v(on,vss))*1m*v(x,vss)
@@ -149,18 +181,33 @@ dclamp_high x vdd clamp
 dclamp_low vss x clamp
 .model clamp d(is=1e-14 n=1)
 
-* second pole
-bpole vss y i = 1p*6.283185307*(time < dut_late_after ? dut_pole2 : dut_pole2_late)*(v(x,vss) - v(y,vss))
+* second pole, replaced in the input ranges, and third pole
+bpole vss y i = 1p*6.283185307*((time < dut_late_after ? dut_pole2 : dut_pole2_late)
++ *(1 - v(range_low,vss) - v(range_high,vss)) + v(range_low,vss)*dut_pole2_low + v(range_high,vss)*dut_pole2_high)
++ *(v(x,vss) - v(y,vss))
 cpole y vss 1p
+bpole3 vss y3 i = 1p*6.283185307*dut_pole3*(v(y,vss) - v(y3,vss))
+cpole3 y3 vss 1p
+
+* three all-pass sections, (1 - s/wa)/(1 + s/wa) each: twice a low-pass less the input
+bap_low1 vss ap_low1 i = 1p*6.283185307*dut_allpass*(v(y3,vss) - v(ap_low1,vss))
+cap_low1 ap_low1 vss 1p
+bap1 ap1 vss v = 2*v(ap_low1,vss) - v(y3,vss)
+bap_low2 vss ap_low2 i = 1p*6.283185307*dut_allpass*(v(ap1,vss) - v(ap_low2,vss))
+cap_low2 ap_low2 vss 1p
+bap2 ap2 vss v = 2*v(ap_low2,vss) - v(ap1,vss)
+bap_low3 vss ap_low3 i = 1p*6.283185307*dut_allpass*(v(ap2,vss) - v(ap_low3,vss))
+cap_low3 ap_low3 vss 1p
+bap3 lagged vss v = 2*v(ap_low3,vss) - v(ap2,vss)
 
 * gain bump: series RLC band-pass, peak gain 1 at dut_bump_freq
-ebump bump_drive vss y vss 1
+ebump bump_drive vss lagged vss 1
 lbump bump_drive bump_l {1k*dut_bump_q/(6.283185307*dut_bump_freq)}
 cbump bump_l bump {1/(1k*dut_bump_q*6.283185307*dut_bump_freq)}
 rbump bump vss 1k noisy=0
 
 * output, clipped short of each rail
-bout out_drive vss v = min(max(v(y,vss) + dut_bump*v(bump,vss), v(vss) + dut_gap_low), v(vdd,vss) - dut_gap_high)
+bout out_drive vss v = min(max(v(lagged,vss) + dut_bump*v(bump,vss), v(vss) + dut_gap_low), v(vdd,vss) - dut_gap_high)
 rout out_drive out {dut_rout} noisy=0
 cin inn vss {dut_cin}
 

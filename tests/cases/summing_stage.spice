@@ -1,7 +1,7 @@
 * summing_stage stand-in for the bias bench tests: ideal sources and sinks with known currents, folding nodes
 * held at known voltages, and the b side's current passed on to gate_p and gate_n
-.param dut_top=70u
-.param dut_bottom=70u
+.param dut_top=110u
+.param dut_bottom=110u
 .param dut_sign=1
 .param dut_top_a=0.40
 .param dut_top_b=0.43
@@ -9,7 +9,7 @@
 .param dut_bot_b=0.44
 
 .subckt summing_stage vdd vss vbp vbp_cas vbn_cas fold_top_a fold_top_b fold_bot_a fold_bot_b float_top float_bot
-+ gate_p gate_n itail_p n_kill
++ gate_p gate_n
 itop_a vdd fold_top_a {dut_top}
 itop_b vdd fold_top_b {dut_top}
 vtop_a fold_top_a hold_top_a 0

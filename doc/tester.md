@@ -61,6 +61,34 @@ order with the same result. After the second pair the part is put back in normal
 its own check frame like any other mode. The procedure reports the two offsets and applies no pass limit to
 them.
 
+## What the readings stand for
+
+The NMOS-only reading is the NMOS pair's offset with the PMOS pair off. Near the top rail the PMOS pair is off
+in normal mode too, so the reading stands for the normal-mode offset there, up to what the summing stage adds
+at its normal-mode bias. The PMOS-only reading stands likewise for the normal-mode offset near the bottom
+rail. In the middle of the range both pairs work, and the normal-mode offset is the two pairs' offsets added
+with the weights of their shares of the Gm.
+
+The normal-mode offsets at 0.5 V and vdd - 0.5 V are characterised by the project rows
+offset_sigma_normal_low and offset_sigma_normal_high (bench `benches/offset_normal.sp`, sigma of 30 samples at
+typical, at most 2.5 mV). On the same 30 samples the figures are:
+
+| Input | Normal mode | Test mode | Sample-by-sample difference, sigma |
+|---|---|---|---|
+| 0.5 V | 1.40 mV | 1.09 mV (PMOS-only) | 0.80 mV |
+| vdd - 0.5 V | 1.06 mV | 1.08 mV (NMOS-only) | 0.03 mV |
+
+Near the top rail the NMOS-only reading stands for the normal-mode offset. Near the bottom rail the
+PMOS-only reading understates it. In normal mode the NMOS tail's steering pair feeds its 50 uA a side into
+the top folding nodes through its resistors, and the mismatch of the steering pair and of the summing stage at
+that bias adds to the PMOS pair's offset. In the PMOS-only mode the steering pair is off and the top summing
+sources carry less current.
+
+Runs: `signoff sim build/helperB/config.toml offset_normal -j 2 --corner typical --samples 30` and the same with
+`offset_n offset_p`, core extracted and the other blocks from their schematics, on the circuit of commit
+10dca2b, 2026-12-23. The configuration was signoff/courail.toml with the offset_normal bench and its two rows
+added. The summing stage was about to be redesigned, so these are figures of the present circuit.
+
 ## Failures
 
 | Condition | Raised |

@@ -45,3 +45,8 @@ passives at -40 C, gives 9.7 % in PMOS-only mode. The PMOS-only output error at 
 
 Runs: scratch ngspice runs of the sign-off's decks at the three corners and both temperatures, outside CI,
 2026-12-22 and 2026-12-23.
+
+## Later
+The keeper made a stuck state at the top rail stable once mismatch was on, and the clamps left the low
+normal-mode step undershooting by up to 26 %. Both were removed when the top sources were raised above the
+NMOS tail (see the note on the output stuck at the top rail), which keeps every folding node out of collapse.

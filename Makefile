@@ -13,6 +13,8 @@ PYTHON_EXE ?= python3
 # The tests run on the distribution's Python, with pytest from its package python3-pytest (see .ci/run), whichever
 # python3 comes first on PATH; they need Python 3.11 or later (tomllib)
 PYTEST ?= /usr/bin/python3 -m pytest
+# wall time of a configuration's planted faults, from its sign-off report
+PYTHON_TIME := /usr/bin/python3 -c 'import json, sys; print("%.0f s" % json.load(open(sys.argv[1]))["checks"]["faults"]["seconds"])'
 
 .PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings clean
 
@@ -74,7 +76,11 @@ test: netlist layout logic model
 	@start=$$(date +%s); status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
+	  begin=$$(date +%s); \
 	  signoff run $$config || status=1; \
+	  name=$$(basename $$config .toml); \
+	  faults=$$($(PYTHON_TIME) build/signoff/$$name/report.json); \
+	  echo "$$name: $$(( $$(date +%s) - begin )) s, of which the planted faults $$faults"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	echo "== bench measurement tests"; \

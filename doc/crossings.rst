@@ -48,6 +48,19 @@ operating_point, the whole amplifier through loop and the steps.
 Results
 -------
 
+After the folding sources were raised above the tails, ``make crossings`` was run again on commit 9e68bb1
+(2026-12-23). Two figures miss their rows at D, fast transistors with high passives, 125 C: the PMOS cascode's
+Vds is 120 mV against 172.5 and the NMOS cascode's 103 mV against 140.1 (operating_point). The cascode biases
+come from fixed resistors (Rpc 51 kOhm, Rnc 42 kOhm) whose drops grow 14 % with high passives while fast
+transistors need less gate drive, and the repair moved fold_top 0.1 V down and fold_bot 20 mV up to give Rd3
+and Rd4 more drop. Both misses stand in ``signoff/pending``; they are not mended yet. The output quiescent
+current's spread at D, -40 C is 29.8 % against 30. Everything else meets its row, with these worst figures:
+input_n Gm 280 uS (D, 125 C), input_p Gm 295 uS (D, 125 C), branch current 56.6 to 58.1 uA, overshoot 5.2 %
+(B, high step), settling 0.55 us (C, 125 C, high step), lowest UGBW 2.79 MHz and phase margin 62.3 degrees
+(D and C, 125 C), gain margin 16.2 dB, level-shifter rise 11.5 ns, mode error 1.8 mV, bias monitor 9.54 uA.
+
+The table below is of the circuit before that repair.
+
 Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit 7bbb189,
 2026-12-23. The thinnest margins are the overshoot at C, -40 C (9.4 % in normal mode and 9.5 % in PMOS-only
 mode against 10; the schematic of the same core gives 3.1 % and 9.7 %, so the extracted wiring on the mirror's

@@ -97,10 +97,12 @@ def steps_picture(outs):
     figure, axes = plt.subplots(1, 3, figsize=(7.5, 2.8), sharey=False)
     titles = {"step_normal_curve": "normal, 2 to 3 V", "step_n_only_curve": "NMOS-only, 3 to 4 V",
               "step_p_only_curve": "PMOS-only, 1 to 2 V"}
+    # the normal-mode deck's middle step rises at 10 us, the test-mode steps at 20 us
+    starts = {"step_normal_curve": 9e-6, "step_n_only_curve": 19e-6, "step_p_only_curve": 19e-6}
     for axis, (name, out) in zip(axes, outs.items()):
         (path,) = found(out, "step_curve.txt")
         time, (output, inp) = columns(path)
-        window = [k for k, t in enumerate(time) if 19e-6 <= t <= 40e-6]
+        window = [k for k, t in enumerate(time) if starts[name] <= t <= starts[name] + 21e-6]
         axis.plot([time[k] * 1e6 for k in window], [inp[k] for k in window], color="grey", linewidth=0.8,
                   label="input")
         axis.plot([time[k] * 1e6 for k in window], [output[k] for k in window], label="output")

@@ -135,9 +135,9 @@ These are misses of the model against the transistors, measured in the records a
 - The model settles at a different pace. In normal mode both steps take 50 to 80 % longer on the
   transistors (0.195 and 0.230 us against 0.130 us). In the test modes the falling steps take 50 to 60 %
   longer on the transistors, while the NMOS-only rising step is 43 % slower on the model. The model's slew
-  comes from the pairs' tail currents alone and is the same both ways. On the transistors a falling step is
-  limited by the 70 uA top sources of the summing stage, and in PMOS-only mode by their 20 uA, as the note on
-  the falling-step undershoot describes.
+  comes from the pairs' tail currents alone and is the same both ways. These records were made on the circuit
+  whose top summing sources gave 70 uA (20 uA in PMOS-only mode), which limited a falling step there; the
+  sources now give 110 uA (60 uA), and the records have not been remade since.
 - The model's steps do not overshoot, since it has only two poles. Its phase margin is 3.3 deg above the
   transistors' at typical, up to 9 deg above at fast and up to 4 deg below at slow.
 - The model's input noise is 32 % low at 10 kHz and 19 % low at 10 Hz, because it carries only the noise of

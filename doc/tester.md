@@ -75,19 +75,18 @@ typical, at most 2.5 mV). On the same 30 samples the figures are:
 
 | Input | Normal mode | Test mode | Sample-by-sample difference, sigma |
 |---|---|---|---|
-| 0.5 V | 1.40 mV | 1.09 mV (PMOS-only) | 0.80 mV |
-| vdd - 0.5 V | 1.06 mV | 1.08 mV (NMOS-only) | 0.03 mV |
+| 0.5 V | 2.02 mV | 1.62 mV (PMOS-only) | 0.76 mV |
+| vdd - 0.5 V | 1.22 mV | 1.25 mV (NMOS-only) | 0.04 mV |
 
 Near the top rail the NMOS-only reading stands for the normal-mode offset. Near the bottom rail the
 PMOS-only reading understates it. In normal mode the NMOS tail's steering pair feeds its 50 uA a side into
-the top folding nodes through its resistors, and the mismatch of the steering pair and of the summing stage at
-that bias adds to the PMOS pair's offset. In the PMOS-only mode the steering pair is off and the top summing
-sources carry less current.
+the top folding nodes through its resistors, and the mismatch of the steering pair and of the top sources at
+their full 110 uA adds to the PMOS pair's offset. In the PMOS-only mode the steering pair is off and the top
+summing sources carry 60 uA. A tester screen on the PMOS-only reading therefore leaves about 0.8 mV of sigma
+unscreened at the bottom of the range.
 
-Runs: `signoff sim build/helperB/config.toml offset_normal -j 2 --corner typical --samples 30` and the same with
-`offset_n offset_p`, core extracted and the other blocks from their schematics, on the circuit of commit
-10dca2b, 2026-12-23. The configuration was signoff/courail.toml with the offset_normal bench and its two rows
-added. The summing stage was about to be redesigned, so these are figures of the present circuit.
+Runs: the whole `signoff run signoff/courail.toml` of commit c6fdee7 (run 5), core extracted and the other
+blocks from their schematics, 2026-12-23; the sample-by-sample differences are taken from that run's logs.
 
 ## Failures
 

@@ -18,3 +18,14 @@ signoff's own fault run (`signoff run ... --only faults`) reports phase_margin f
 
 Runs: `signoff sim signoff/courail.toml loop` at typical, slow and fast on patched copies of commit ab1c002,
 outside CI, 2026-12-23.
+
+## Later
+With the folding sources above the tails the phase margin rose to 64.8 deg, and the single-unit CCn left it at
+63.6 deg on the schematic, so the fault no longer moved the phase margin row. It was aimed at the middle
+step's overshoot, which it took to 15.2 % on the schematic, but with the core extracted that step read
+7.96 % at worst and the whole run of commit c6fdee7 reported the fault uncaught. It now aims at the high
+normal-mode step (3.5 V to 4.5 V), which the patched copy takes to 14.1 and 14.2 % at typical, and
+`signoff run --only faults` reports it caught.
+
+Runs: `signoff sim` of the loop and step_normal benches on a patched schematic copy, and the fault runs of
+the whole sign-off, outside CI and in it, 2026-12-23.

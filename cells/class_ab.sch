@@ -12,7 +12,7 @@ C {devices/iopin.sym} -300 -480 0 0 {name=p5 lab=float_top}
 C {devices/iopin.sym} -300 -450 0 0 {name=p6 lab=float_bot}
 C {devices/iopin.sym} 2200 -600 0 0 {name=p7 lab=gate_p}
 C {devices/iopin.sym} 2200 -570 0 0 {name=p8 lab=gate_n}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MDp1 L=0.5 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -400 0 0 {name=MDp1 L=0.5 W=45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 2 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l2 lab=sp1}
 C {devices/lab_pin.sym} 20 -370 2 0 {name=l3 lab=sp1}

@@ -11,13 +11,15 @@ C {devices/ipin.sym} -300 -310 0 0 {name=p4 lab=gate_n}
 C {devices/opin.sym} 1320 -400 0 0 {name=p5 lab=out}
 C {devices/iopin.sym} 1320 -370 0 0 {name=p6 lab=fold_top_b}
 C {devices/iopin.sym} 1320 -340 0 0 {name=p7 lab=fold_bot_b}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=MOp L=0.5 W=400 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -150 0 0 {name=MOp L=0.5 W=300 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -180 2 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=gate_p}
 C {devices/lab_pin.sym} 20 -120 2 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l4 lab=vdd}
-T {about 190 uA quiescent, wide
-for swing} 150 -175 0 0 0.25 0.25 {}
+T {about 190 uA quiescent, W/L 600
+keeps gate_p clear of the PMOS
+cascode at fast, 125 C with high
+passives} 150 -175 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 150 0 0 {name=MOn L=0.5 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 2 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=gate_n}

@@ -4,8 +4,8 @@ Crossings
 The sign-off corners move process, supply and passives together. Before the corners count as closed, each
 block's shortest bench runs once outside CI at the crossings that the specification's ranges allow, with the
 drawn core extracted as in the sign-off and the other leaves from their schematics. ``make crossings`` runs
-them through ``crossings/courail-crossings.toml``, which holds the corners below and no rows, so its figures
-are read against the sign-off's rows by hand.
+them through ``crossings/courail-crossings.toml``, which holds the corners below and the two cascode headroom
+rows. Its other figures are read against the sign-off's rows by hand.
 
 .. list-table::
    :header-rows: 1
@@ -48,23 +48,11 @@ operating_point, the whole amplifier through loop and the steps.
 Results
 -------
 
-After the folding sources were raised above the tails, ``make crossings`` was run again on commit 9e68bb1
-(2026-12-23). Two figures miss their rows at D, fast transistors with high passives, 125 C: the PMOS cascode's
-Vds is 120 mV against 172.5 and the NMOS cascode's 103 mV against 140.1 (operating_point). The cascode biases
-come from fixed resistors (Rpc 51 kOhm, Rnc 42 kOhm) whose drops grow 14 % with high passives while fast
-transistors need less gate drive, and the repair moved fold_top 0.1 V down and fold_bot 20 mV up to give Rd3
-and Rd4 more drop. Both misses stand in ``signoff/pending``; they are not mended yet. The output quiescent
-current's spread at D, -40 C is 29.8 % against 30. Everything else meets its row, with these worst figures:
-input_n Gm 280 uS (D, 125 C), input_p Gm 295 uS (D, 125 C), branch current 56.6 to 58.1 uA, overshoot 5.2 %
-(B, high step), settling 0.55 us (C, 125 C, high step), lowest UGBW 2.79 MHz and phase margin 62.3 degrees
-(D and C, 125 C), gain margin 16.2 dB, level-shifter rise 11.5 ns, mode error 1.8 mV, bias monitor 9.54 uA.
-
-The table below is of the circuit before that repair.
-
-Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit 7bbb189,
-2026-12-23. The thinnest margins are the overshoot at C, -40 C (9.4 % in normal mode and 9.5 % in PMOS-only
-mode against 10; the schematic of the same core gives 3.1 % and 9.7 %, so the extracted wiring on the mirror's
-gate costs most of it in normal mode) and the NMOS cascode's Vds at D, 125 C (148 mV against 140.1).
+Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit 9ca5c49,
+2026-12-23, with the drawn core extracted. The operating-point bench also judges the two cascode headroom rows
+there, because the cascodes once missed them at D, 125 C. The thinnest margins are the NMOS cascode's Vds at
+D, 125 C (152.2 mV against 140.1) and the output quiescent current's spread at D, -40 C (27.0 % against 30).
+The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mid-supply).
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +68,7 @@ gate costs most of it in normal mode) and the NMOS cascode's Vds at D, 125 C (14
      - D hot
    * - input_n
      - input_n_gm: Gm (uS)
-     - at least 212
+     - at least 202
      - 348.2
      - 325.1
      - 412.4
@@ -98,67 +86,67 @@ gate costs most of it in normal mode) and the NMOS cascode's Vds at D, 125 C (14
      - 295.1
    * - summing_stage
      - summing_stage_bias: output-branch current (uA)
-     - 13.5 to 26.4
-     - 18.36
-     - 17.78
-     - 17.41
-     - 17.41
-     - 18.7
-     - 18.91
+     - 45.1 to 78.7
+     - 57.25
+     - 56.23
+     - 56.39
+     - 56.47
+     - 57.04
+     - 57.04
    * - class_ab, output_stage
      - operating_point: PMOS cascode Vds (mV)
      - at least 172.5
-     - 675.1
-     - 359.1
-     - 775.9
-     - 456.5
-     - 572.2
-     - 249.5
+     - 642.0
+     - 293.9
+     - 730.9
+     - 380.1
+     - 551.5
+     - 197.7
    * - 
      - operating_point: NMOS cascode Vds (mV)
      - at least 140.1
-     - 364.5
-     - 279.5
-     - 541.3
-     - 326.7
-     - 353.8
-     - 148.4
+     - 433.9
+     - 228.0
+     - 542.9
+     - 268.8
+     - 416.0
+     - 152.2
    * - 
      - operating_point: output NMOS current, mid-supply (uA)
      - 50 to 400
-     - 178.9
-     - 155.8
-     - 104.1
-     - 119.6
-     - 249.4
-     - 252.4
+     - 116.4
+     - 116.2
+     - 68.64
+     - 88.95
+     - 160.6
+     - 176.1
    * - 
      - operating_point: quiescent change over the input range (%)
      - at most 30
-     - 14.29
-     - 17.76
-     - 18.83
-     - 19.55
-     - 21.1
-     - 11.41
+     - 11.69
+     - 2.89
+     - 6.28
+     - 6.34
+     - 27.00
+     - 11.60
    * - 
      - operating_point: quiescent change in the test modes (%)
      - at most 30
-     - 8.162
-     - 5.892
-     - 15.1
-     - 6.59
-     - 8.838
-     - 3.694
+     - 2.64
+     - 1.55
+     - 3.76
+     - 0.54
+     - 6.17
+     - 1.15
    * - level_shifter
      - level_shifter: rise delay (ns)
      - at most 100
-     - 6
-     - 8.5
-     - 7.5
-     - 11.5
-     - 4.6
-     - 7.1
+     - 6.00
+     - 8.50
+     - 7.50
+     - 11.50
+     - 4.60
+     - 7.10
    * - 
      - level_shifter: out at rest (V)
      - at most 0.1
@@ -167,112 +155,121 @@ gate costs most of it in normal mode) and the NMOS cascode's Vds at D, 125 C (14
      - 3.2e-09
      - 5.6e-09
      - 2.8e-09
-     - 5e-09
+     - 5.0e-09
    * - mode_switches
      - mode_check: disabled tail (%)
      - at most 1
-     - 0.00014
-     - 0.01782
-     - 0.00072
-     - 0.01554
-     - 0.00015
-     - 0.0103
+     - 0.00172
+     - 0.0174
+     - 0.0016
+     - 0.0152
+     - 9.4e-04
+     - 0.0164
    * - 
      - mode_check: output error in a test mode (mV)
      - at most 10
-     - 0.01811
-     - 0.3811
-     - 0.07309
-     - 0.4297
-     - 0.0181
-     - 1.027
+     - 0.288
+     - 1.58
+     - 0.388
+     - 0.715
+     - 0.795
+     - 1.72
    * - bias_tree
      - bias_monitor: ibias_out current (uA)
      - 8 to 12
-     - 9.876
-     - 9.461
-     - 9.728
-     - 9.678
-     - 9.821
-     - 9.819
+     - 9.83
+     - 9.58
+     - 9.69
+     - 9.74
+     - 9.74
+     - 9.78
    * - amplifier
      - loop: UGBW, input 0.5 V (MHz)
      - at least 2
-     - 3.422
-     - 3.947
-     - 4.905
-     - 4.044
-     - 3.411
-     - 2.875
+     - 3.41
+     - 4.03
+     - 4.91
+     - 4.12
+     - 3.35
+     - 2.85
    * - 
      - loop: UGBW, input vdd - 0.5 V (MHz)
      - at least 2
-     - 3.316
-     - 3.661
-     - 4.834
-     - 3.626
-     - 3.33
-     - 2.6
+     - 3.49
+     - 4.03
+     - 5.15
+     - 4.03
+     - 3.47
+     - 2.82
    * - 
      - loop: phase margin, mid-supply (deg)
      - at least 55
-     - 74.28
-     - 61.14
-     - 64.78
-     - 61.85
-     - 73.32
-     - 70.41
+     - 73.82
+     - 63.70
+     - 64.93
+     - 64.19
+     - 72.24
+     - 71.05
+   * - 
+     - loop: gain margin, lowest of the three inputs (dB)
+     - at least 10
+     - 15.62
+     - 15.56
+     - 14.38
+     - 13.36
+     - 15.77
+     - 15.97
    * - 
      - loop: phase at 1 Hz, mid-supply (deg)
      - -90 to 90
-     - -0.6548
-     - -0.06947
-     - -0.2632
-     - -0.0931
-     - -0.6812
-     - -0.2367
+     - -0.273
+     - -0.0266
+     - -0.0877
+     - -0.0461
+     - -0.142
+     - -0.0541
    * - 
-     - step_normal: overshoot, normal mode (%)
+     - step_normal: overshoot, worst of the three steps (%)
      - at most 10
-     - 2.825
-     - 6.531
-     - 9.429
-     - 4.568
-     - 2.062
-     - 2.781
+     - 0.238
+     - 4.34
+     - 1.98
+     - 4.12
+     - 5.86
+     - 3.33
    * - 
-     - step_normal: settling, normal mode (us)
+     - step_normal: settling, worst of the three steps (us)
      - at most 2
-     - 0.23
-     - 0.235
-     - 0.245
-     - 0.26
-     - 0.2
-     - 0.235
+     - 0.28
+     - 0.42
+     - 0.42
+     - 0.475
+     - 0.265
+     - 0.275
    * - 
      - step_p_only: overshoot, PMOS-only mode (%)
      - at most 10
-     - 1.573
-     - 0.01638
-     - 9.465
-     - 0.0064
-     - 0.5017
-     - 0.0015
+     - 6.5e-04
+     - 0.0324
+     - 0.00963
+     - 0.0138
+     - 0.00131
+     - 0.00214
    * - 
      - step_p_only: settling, PMOS-only mode (us)
      - at most 2
-     - 0.5
-     - 0.44
-     - 0.48
-     - 0.415
-     - 0.47
-     - 0.82
+     - 0.325
+     - 0.255
+     - 0.23
+     - 0.25
+     - 0.325
+     - 0.365
 
 Misses met on the way
 ---------------------
 
-The first crossing runs, on the schematic of commit 75ffdfb, missed three rows. Each was mended in the
-circuit, and the case stays covered by ``make crossings``:
+The crossing runs missed rows three times. Each miss was mended in the circuit, and the case stays covered by
+``make crossings``. The first runs, on the schematic of commit 75ffdfb, missed three rows:
 
 - At D, 125 C the output-branch NMOS cascode had 10.6 mV of Vds above its Vdsat (row limit 50 mV then). The
   output NMOS and its bias diode are now half as wide, and the bottom folding nodes 2 % lower (note on the
@@ -281,6 +278,12 @@ circuit, and the case stays covered by ``make crossings``:
   M6a is now narrower than M6b so the two leakages cancel (note on falling-step undershoot, and finding H1 of
   the design review).
 - At C, -40 C the PMOS-only overshoot was 10.1 % with the clamps at W 60. They are now W 100.
+
+After the folding sources were raised above the tails (commit 9e68bb1), both output-branch cascodes missed
+their headroom rows at D, 125 C: 120.4 mV (PMOS) against 172.5 and 102.8 mV (NMOS) against 140.1. Their biases
+came from fixed resistors whose drops grew with the passives. The biases are now replicas of the top sources
+and the bottom mirror, and the output PMOS is a quarter narrower (note on the cascode headroom at fast
+transistors with high passives). The crossings configuration now holds those two rows.
 
 Not run at the crossings: the noise, offset, DC sweep, follow, swing, supply-current and startup benches, since
 they are not any block's shortest bench, and the level shifter's mismatch row.

@@ -42,7 +42,11 @@ Two things were met on the way.
 - The kit's pfet_g5v0d10v5 model gives a diode at L 0.5 um, near the low end of its 3 to 7 um width bin, up to
   7 uA of substrate current at 1 V (W 3.1 um at fast, -40 C). A sweep of MPc's width therefore gave a false
   operating point. MPc is 5 um wide, where that current is below 1 pA at every corner.
+- Narrowing the output NMOS and its diode MDn1 by a fifth (40 and 12 um), to win headroom on the NMOS side as
+  well, took the output quiescent current's spread over the input range to 30.9 % at fast, -40 C (row
+  quiescent_tracking, at most 30 %). That change was taken back; the NMOS side is held by the replica alone.
 
 Runs: scratch ngspice sweeps of the operating point and noise decks on the schematic at the sign-off corners and
 the crossings, outside CI; `signoff sim` of operating_point and noise with the core extracted, and `make
-crossings`, on the final sizes, 2026-12-23.
+crossings`, on the final sizes, 2026-12-23. The whole sign-off in `make test` on commit 1bfddb5 (run 7) then
+ended SIGNOFF PASS, with 273.3 and 196.2 mV of cascode Vds at slow, 125 C and 28.5 nV/rtHz at 10 kHz at worst.

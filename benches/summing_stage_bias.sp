@@ -17,7 +17,8 @@ xmpvbp vbp vbp vbp_s vdd sky130_fd_pr__pfet_g5v0d10v5 L=1 W=80 nf=1 ad=23.2 as=2
 ivbp_idle vbp 0 7.5u
 ivbp_tail vbp 0 6.25u
 
-* cascode biases as in the bias tree: replicas of Rd3 and Rd4 under narrow diodes at the cascodes' L
+* cascode biases as in the bias tree: replicas of Rd3 and Rd4 under narrow diodes at the cascodes' L; the
+* bias tree's four parallel strings of eleven Rd4 units stand here as eleven units of four in parallel
 xrpc1 vdd rpc1 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
 xrpc2 rpc1 rpc2 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
 xrpc3 rpc2 rpc3 0 sky130_fd_pr__res_high_po W=2.85 L=25.84 mult=1 m=1
@@ -36,50 +37,17 @@ ivbp_cas vbp_cas 0 10u
 ivbn_cas vdd vbn_cas 40u
 xmnc vbn_cas vbn_cas nc_s 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=5.6 nf=4 ad=0.812 as=1.218 pd=6.76 ps=10.14
 + nrd=0.051786 nrs=0.051786 sa=0 sb=0 sd=0 mult=1 m=1
-xrnca1 nc_s rnca1 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca2 rnca1 rnca2 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca3 rnca2 rnca3 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca4 rnca3 rnca4 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca5 rnca4 rnca5 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca6 rnca5 rnca6 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca7 rnca6 rnca7 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca8 rnca7 rnca8 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca9 rnca8 rnca9 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca10 rnca9 rnca10 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrnca11 rnca10 0 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb1 nc_s rncb1 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb2 rncb1 rncb2 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb3 rncb2 rncb3 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb4 rncb3 rncb4 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb5 rncb4 rncb5 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb6 rncb5 rncb6 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb7 rncb6 rncb7 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb8 rncb7 rncb8 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb9 rncb8 rncb9 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb10 rncb9 rncb10 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncb11 rncb10 0 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc1 nc_s rncc1 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc2 rncc1 rncc2 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc3 rncc2 rncc3 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc4 rncc3 rncc4 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc5 rncc4 rncc5 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc6 rncc5 rncc6 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc7 rncc6 rncc7 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc8 rncc7 rncc8 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc9 rncc8 rncc9 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc10 rncc9 rncc10 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncc11 rncc10 0 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd1 nc_s rncd1 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd2 rncd1 rncd2 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd3 rncd2 rncd3 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd4 rncd3 rncd4 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd5 rncd4 rncd5 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd6 rncd5 rncd6 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd7 rncd6 rncd7 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd8 rncd7 rncd8 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd9 rncd8 rncd9 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd10 rncd9 rncd10 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
-xrncd11 rncd10 0 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=1 m=1
+xrnc1 nc_s rnc1 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc2 rnc1 rnc2 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc3 rnc2 rnc3 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc4 rnc3 rnc4 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc5 rnc4 rnc5 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc6 rnc5 rnc6 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc7 rnc6 rnc7 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc8 rnc7 rnc8 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc9 rnc8 rnc9 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc10 rnc9 rnc10 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
+xrnc11 rnc10 0 0 sky130_fd_pr__res_high_po W=2.85 L=17.07 mult=4 m=4
 
 * class-AB bias stacks, 10 uA each from the bias tree
 xmdp1 sp1 sp1 vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=45 nf=1 ad=13.05 as=13.05 pd=90.58 ps=90.58

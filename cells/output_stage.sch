@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 20 -180 2 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=l2 lab=gate_p}
 C {devices/lab_pin.sym} 20 -120 2 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 -150 2 0 {name=l4 lab=vdd}
-T {about 190 uA quiescent, W/L 600
+T {about 110 uA quiescent at typical, W/L 600
 keeps gate_p clear of the PMOS
 cascode at fast, 125 C with high
 passives} 150 -175 0 0 0.25 0.25 {}
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 20 120 2 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=gate_n}
 C {devices/lab_pin.sym} 20 180 2 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 150 2 0 {name=l8 lab=vss}
-T {about 170 uA quiescent, W/L 100
+T {about 110 uA quiescent at typical, W/L 100
 lifts gate_n clear of the NMOS
 cascode at fast, 125 C with high
 passives} 150 125 0 0 0.25 0.25 {}

@@ -87,7 +87,9 @@ Run 7 caught all four planted faults, in 62 s of the amplifier's 785 s: the refe
 monitor current), one Miller capacitor built from a single MIM unit (high step overshoot), the top summing
 sources drawn with a quarter of their fingers (middle step overshoot) and a register that takes the keys in
 either order (register bench). The layout fault of input_n is caught in that block's own configuration.
-`signoff/pending` holds only the 10 Hz stretch row, which a chopped input stage would be needed to meet.
+`signoff/pending` holds the 10 Hz stretch row, the only row not met, which needs more gate area in the pairs
+or a chopped input stage. It also lists the parts of the plan not built yet: the layouts of the five other
+leaves, the macro with its LEF, the views and the chopped mode.
 
 The Verilog-A model `model/courail.va` is set at each corner from block simulations by the model bench, and
 its unity-gain bandwidth at mid-supply is within 3.8 % of the transistors' at every corner and temperature

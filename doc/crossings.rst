@@ -268,7 +268,7 @@ The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mi
 Misses met on the way
 ---------------------
 
-The crossing runs missed rows three times. Each miss was mended in the circuit, and the case stays covered by
+The crossing runs missed rows twice. Each miss was mended in the circuit, and the case stays covered by
 ``make crossings``. The first runs, on the schematic of commit 75ffdfb, missed three rows:
 
 - At D, 125 C the output-branch NMOS cascode had 10.6 mV of Vds above its Vdsat (row limit 50 mV then). The

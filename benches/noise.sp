@@ -46,11 +46,12 @@ if ac1.follows
   echo "noise_10hz_nv = $&noise_10hz_nv"
 end
 
-* largest contributors at 10 kHz, for inspection only
-noise v(out) vin dec 1 10k 10k 1
+* every contribution at 10 Hz and at 10 kHz, which benches/noise_contributors.py groups by device after the run
+noise v(out) vin dec 1 10 10 1
 setplot noise3
+print all > noise_10hz.txt
+noise v(out) vin dec 1 10k 10k 1
+setplot noise4
 print all > noise_10khz.txt
-echo "Largest noise contributors at 10 kHz (V/rtHz at the output, closed-loop gain 1):"
-shell sort -g -r -k3 noise_10khz.txt | grep -E "^onoise[._]" | grep -v spectrum | sed s/=/:/ | head -12
 .endc
 .end

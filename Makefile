@@ -16,7 +16,8 @@ PYTEST ?= /usr/bin/python3 -m pytest
 # wall time of a configuration's planted faults, from its sign-off report
 PYTHON_TIME := /usr/bin/python3 -c 'import json, sys; print("%.0f s" % json.load(open(sys.argv[1]))["checks"]["faults"]["seconds"])'
 
-.PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings clean
+.PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings \
+  attempt-figures clean
 
 all: netlist layout logic model
 	@for bench in $(MAIN_BENCHES); do \
@@ -66,6 +67,10 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 # The datasheet's curves at typical, outside CI, committed together with curves.py (it needs matplotlib)
 datasheet-curves: netlist layout logic
 	python3 doc/datasheet/curves.py
+
+# One attempt's figures for doc/attempts/, on the schematic of every block, outside CI
+attempt-figures: netlist logic model
+	python3 doc/attempts/measure.py
 
 # The datasheet's table of rows from the values of the last runs of every configuration, RUN naming them
 datasheet-rows:

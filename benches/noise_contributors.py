@@ -1,16 +1,4 @@
-"""Largest noise contributors of one run of the noise bench at 10 Hz and 10 kHz, grouped by device.
-
-The noise deck writes every contribution of its single-frequency noise runs to noise_10hz.txt and
-noise_10khz.txt ("name = value", V/rtHz at the output). This script, run by signoff after each run of the
-deck, adds up in power the parts of each element, then the elements of each device: a kit device is one
-instance of the kit's subcircuit, and the fingers that extraction makes of one drawn device share all their
-nets, so they are one device again. Each device is named as in its block's schematic netlist where one device
-there has the same nets. The figures are input-referred (each output density divided by the closed-loop gain
-that the same file gives).
-
-It prints no "name = value" line, so signoff judges nothing here. A missing file, an unreadable line, or
-contributions that do not add up to the printed total stop it with exit code 1.
-"""
+"""Largest noise contributors of one run of the noise bench, grouped by device (run by signoff after the deck)."""
 
 import math
 import os
@@ -123,7 +111,9 @@ def family(model):
 
 
 def device_key(nets, model):
-    """What the parts of one device share: its model and nets, drain and source in either order."""
+    """What the parts of one device share: its model and nets, drain and source in either order.
+
+    Extraction writes each finger of a drawn device as a device of its own, with the same nets."""
     name = family(model)
     if "res" in name:
         return (name, tuple(sorted(nets[:2])), tuple(nets[2:]))
@@ -198,6 +188,7 @@ class Design:
 
 def contributions(values, design):
     """({label: (power, flicker power, parts)}, gain, total power) of one file, input-referred."""
+    # input-referred through the closed-loop gain of the same point
     gain = values["onoise_spectrum"] / values["inoise_spectrum"]
     devices, labels, parts, finite = {}, {}, {}, 0.0
     for element, total, flicker in elements(values):

@@ -37,28 +37,31 @@ C {devices/lab_pin.sym} 420 300 0 0 {name=l17 lab=tgate}
 C {devices/lab_pin.sym} 460 330 2 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 460 300 2 0 {name=l19 lab=vss}
 T {tail 100 uA, ratio 10} 590 275 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -150 0 0 {name=M1a L=2 W=600 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 -150 0 0 {name=M1a L=2.5 W=1200 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -180 2 0 {name=l20 lab=fold_top_a}
 C {devices/lab_pin.sym} 860 -150 0 0 {name=l21 lab=inn}
 C {devices/lab_pin.sym} 900 -120 2 0 {name=l22 lab=sa}
 C {devices/lab_pin.sym} 900 -150 2 0 {name=l23 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 0 0 0 {name=M1b L=2 W=600 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 0 0 0 {name=M1b L=2.5 W=1200 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 900 -30 2 0 {name=l24 lab=fold_top_b}
 C {devices/lab_pin.sym} 860 0 0 0 {name=l25 lab=inp}
 C {devices/lab_pin.sym} 900 30 2 0 {name=l26 lab=sb}
 C {devices/lab_pin.sym} 900 0 2 0 {name=l27 lab=vss}
-T {W/L 300 for gm near 1 mS at 50
-uA, 1200 um2 for flicker} 1030 -100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/res_high_po.sym} 1340 100 2 1 {name=Rsa W=2.85 L=12.33 model=res_high_po spiceprefix=X mult=1}
+T {24 fingers of 50 um, since the model
+bins end at 100 um a finger,
+3000 um2 for flicker} 1030 -100 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1340 100 2 1 {name=Rsa W=2.85 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 70 2 0 {name=l28 lab=sa}
 C {devices/lab_pin.sym} 1340 130 2 0 {name=l29 lab=tail}
 C {devices/lab_pin.sym} 1320 100 0 0 {name=l30 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1340 220 2 1 {name=Rsb W=2.85 L=12.33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1340 220 2 1 {name=Rsb W=2.85 L=6.5 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 190 2 0 {name=l31 lab=sb}
 C {devices/lab_pin.sym} 1340 250 2 0 {name=l32 lab=tail}
 C {devices/lab_pin.sym} 1320 220 0 0 {name=l33 lab=vss}
-T {1.55 kOhm, 2.85 um wide for
-matching, sets Gm} 1470 135 0 0 0.25 0.25 {}
+T {0.88 kOhm, 2.85 um wide for
+matching, sets Gm. Lower than the
+pair needs, so the folding devices
+reach the input through more Gm} 1470 135 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 1340 360 2 1 {name=Rda W=1.41 L=29.27 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1340 330 2 0 {name=l34 lab=da}
 C {devices/lab_pin.sym} 1340 390 2 0 {name=l35 lab=tail}

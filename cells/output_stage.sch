@@ -29,13 +29,13 @@ T {about 110 uA quiescent at typical, W/L 100
 lifts gate_n clear of the NMOS
 cascode at fast, 125 C with high
 passives} 150 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -120 0 0 {name=CCp model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -120 0 0 {name=CCp model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 460 -150 0 0 {name=l9 lab=fold_top_b}
 C {devices/lab_pin.sym} 460 -90 0 0 {name=l10 lab=out}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 460 120 0 0 {name=CCn model=cap_mim_m3_1 W=30 L=30 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 120 0 0 {name=CCn model=cap_mim_m3_1 W=30 L=30 MF=6 spiceprefix=X}
 C {devices/lab_pin.sym} 460 90 0 0 {name=l11 lab=fold_bot_b}
 C {devices/lab_pin.sym} 460 150 0 0 {name=l12 lab=out}
-T {7.3 pF each, four 30 um MIM units,
+T {11 pF each, six 30 um MIM units,
 cascode Miller
 compensation} 610 -25 0 0 0.25 0.25 {}
 C {devices/capa.sym} 880 0 0 0 {name=Cw_out m=1 value=30f}

@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1340 180 2 0 {name=l29 lab=fold_bot_b}
 C {devices/lab_pin.sym} 1340 150 2 0 {name=l30 lab=vss}
 T {N cascodes, gate_n can fall to
 0.5 V} 1470 125 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=M4a L=3 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 350 0 0 {name=M4a L=2.3 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 320 2 0 {name=l31 lab=fold_bot_a}
 C {devices/lab_pin.sym} -20 350 0 0 {name=l32 lab=float_bot}
 C {devices/lab_pin.sym} 20 380 2 0 {name=l33 lab=sb_a}
@@ -72,7 +72,7 @@ C {sky130_fd_pr/res_high_po.sym} 20 500 2 1 {name=Rd4a W=2.85 L=17.07 model=res_
 C {devices/lab_pin.sym} 20 470 2 0 {name=l35 lab=sb_a}
 C {devices/lab_pin.sym} 20 530 2 0 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 0 500 0 0 {name=l37 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 350 0 0 {name=M4b L=3 W=240 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 350 0 0 {name=M4b L=2.3 W=400 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 320 2 0 {name=l38 lab=fold_bot_b}
 C {devices/lab_pin.sym} 420 350 0 0 {name=l39 lab=float_bot}
 C {devices/lab_pin.sym} 460 380 2 0 {name=l40 lab=sb_b}
@@ -81,8 +81,10 @@ C {sky130_fd_pr/res_high_po.sym} 460 500 2 1 {name=Rd4b W=2.85 L=17.07 model=res
 C {devices/lab_pin.sym} 460 470 2 0 {name=l42 lab=sb_b}
 C {devices/lab_pin.sym} 460 530 2 0 {name=l43 lab=vss}
 C {devices/lab_pin.sym} 440 500 0 0 {name=l44 lab=vss}
-T {bottom mirror, 720 um2 for flicker.
-L = 4 slowed the mirror pole and
-pushed the step overshoot to 10 %} 590 325 0 0 0.25 0.25 {}
+T {bottom mirror, 920 um2 for flicker.
+W/L 174 keeps it saturated at 120 uA
+with the input at 0.5 V. With less, the
+cascode and bias noise reached the
+input and cold steps overshot} 590 325 0 0 0.25 0.25 {}
 T {0.23 V at 110 uA, within the
 0.45 V folding headroom} 590 475 0 0 0.25 0.25 {}

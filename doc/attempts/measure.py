@@ -51,7 +51,8 @@ def sim(name, bench, corner, *options, extracted=False):
     if not extracted:
         command.append("--schematic")
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    if done.returncode or "Error" in done.stdout:
+    # a missed row is a figure like any other here, but a run that measured nothing stops the attempt
+    if "Error" in done.stdout or "not measured" in done.stdout or "SIGNOFF ERROR" in done.stdout + done.stderr:
         sys.exit(f"{' '.join(command)} failed:\n{done.stdout}{done.stderr}")
     runs = []
     for line in done.stdout.splitlines():

@@ -63,7 +63,8 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 	@mkdir -p doc/layout
 	$(PYTHON_EXE) layout/render.py $< $@
 
-# The datasheet's curves at typical, outside CI, committed together with curves.py (it needs matplotlib)
+# The datasheet's curves at typical and at the worst corners, outside CI, committed together with curves.py (it needs
+# matplotlib). The headline figures go to build/datasheet/summary.txt.
 datasheet-curves: netlist layout logic
 	python3 doc/datasheet/curves.py
 

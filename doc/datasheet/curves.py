@@ -1,12 +1,13 @@
 #!/usr/bin/env python3
-"""Datasheet curves at typical, 5 V, 27 C, core extracted, other blocks schematic (make datasheet-curves)."""
+"""Datasheet curves, core extracted, other blocks schematic (make datasheet-curves)."""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import matplotlib
+
+from readings import CurveError, columns, figure_of_runs, margin_lines, parameter, span_lines, sweep, value_at
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -15,61 +16,83 @@ ROOT = Path(__file__).resolve().parents[2]
 CONFIG = ROOT / "doc" / "datasheet" / "curves.toml"
 DECKS = ROOT / "build" / "datasheet" / "decks"
 RUNS = ROOT / "build" / "datasheet" / "runs"
+SUMMARY = ROOT / "build" / "datasheet" / "summary.txt"
 PICTURES = ROOT / "doc" / "datasheet"
+CORES = "2"
 
-# curve deck: (bench it copies, lines added before its .endc, signoff sim options)
-CURVES = {
-    "loop_curve": ("loop", ["wrdata loop_curve.txt gain_db phase_deg"], ["--at", "input_side=-1,0,1"]),
-    "step_normal_curve": ("step_normal", ["wrdata step_curve.txt v(out) v(inp)"], []),
-    "step_n_only_curve": ("step_n_only", ["wrdata step_curve.txt v(out) v(inp)"], []),
-    "step_p_only_curve": ("step_p_only", ["wrdata step_curve.txt v(out) v(inp)"], []),
-    "noise_curve": ("noise", ["noise v(out) vin dec 10 1 1meg", "setplot noise4",
-                              "wrdata noise_curve.txt inoise_spectrum"], ["--at", "input_side=-1,0,1"]),
-    "dc_curve": ("dc_sweep", ["wrdata dc_curve.txt v(inp) error_mv"], []),
-    "iq_curve": ("operating_point", ["wrdata iq_curve.txt v(inp) iq0"], []),
+# The bench runs noise analyses of its own first, so the spectrum is picked as the plot before the integrated
+# noise that .noise leaves current, not by its number.
+NOISE_SPECTRUM = ["noise v(out) vin dec 10 1 1meg", "setplot previous", "wrdata noise_curve.txt inoise_spectrum"]
+LOAD_LINE = "cload out mid 20p\n"
+
+# curve deck: (bench it copies, lines added before its .endc, exact replacements in the bench)
+CURVE_DECKS = {
+    "loop_curve": ("loop", ["wrdata loop_curve.txt gain_db phase_deg"], {}),
+    "load_curve": ("loop", [], {LOAD_LINE: "cload out mid {load_c}\n.param load_c=20p\n"}),
+    "step_normal_curve": ("step_normal", ["wrdata step_curve.txt v(out) v(inp)"], {}),
+    "step_n_only_curve": ("step_n_only", ["wrdata step_curve.txt v(out) v(inp)"], {}),
+    "step_p_only_curve": ("step_p_only", ["wrdata step_curve.txt v(out) v(inp)"], {}),
+    "noise_curve": ("noise", NOISE_SPECTRUM, {}),
+    "dc_curve": ("dc_sweep", ["wrdata dc_curve.txt v(inp) error_mv"], {}),
+    "iq_curve": ("operating_point", ["wrdata iq_curve.txt v(inp) iq0"], {}),
 }
 
+# 10 pF to 1 nF, ten points a decade, in farads
+LOADS = [f"{10e-12 * 10 ** (k / 10):.3g}" for k in range(21)]
+SAMPLES = 30
+# where the locked noise and phase-margin rows are worst
+WORST_NOISE = ["--corner", "slow", "--at", "temp=125", "--at", "input_side=1"]
+WORST_MARGIN = ["--corner", "fast", "--at", "temp=125", "--at", "input_side=0"]
 
-def write_deck(name, bench, lines):
+# run folder: (curve deck, signoff sim options)
+CURVE_RUNS = {
+    "loop_curve": ("loop_curve", ["--corner", "typical", "--at", "input_side=-1,0,1"]),
+    "load_sweep": ("load_curve", [*WORST_MARGIN, "--at", "load_c=" + ",".join(LOADS)]),
+    "step_normal_curve": ("step_normal_curve", ["--corner", "typical"]),
+    "step_n_only_curve": ("step_n_only_curve", ["--corner", "typical"]),
+    "step_p_only_curve": ("step_p_only_curve", ["--corner", "typical"]),
+    "noise_curve": ("noise_curve", ["--corner", "typical", "--at", "input_side=-1,0,1"]),
+    "noise_worst": ("noise_curve", WORST_NOISE),
+    "dc_curve": ("dc_curve", ["--corner", "typical"]),
+    "dc_mismatch": ("dc_curve", ["--corner", "typical", "--samples", str(SAMPLES)]),
+    "iq_curve": ("iq_curve", ["--corner", "typical"]),
+}
+
+NOISE_LIMITS = {10: 300, 1e4: 30}
+MARGIN_LIMITS = (55, 45)
+DC_SPAN_LIMIT = 3
+
+
+def write_deck(name, bench, lines, replacements):
     text = (ROOT / "benches" / f"{bench}.sp").read_text()
+    for old, new in replacements.items():
+        if text.count(old) != 1:
+            sys.exit(f"benches/{bench}.sp holds {old.strip()!r} {text.count(old)} times, not once")
+        text = text.replace(old, new)
     head, tail = text.rsplit(".endc", 1)
     DECKS.mkdir(parents=True, exist_ok=True)
-    (DECKS / f"{name}.sp").write_text(head + "\n".join(lines) + "\n.endc" + tail)
+    (DECKS / f"{name}.sp").write_text(head + "".join(line + "\n" for line in lines) + ".endc" + tail)
 
 
-def run(name, options):
+def run(name, deck, options):
     out = RUNS / name
-    done = subprocess.run(["signoff", "sim", "--out", str(out), "--corner", "typical", *options, str(CONFIG),
-                           name], cwd=ROOT, capture_output=True, text=True)
+    done = subprocess.run(["signoff", "sim", "-j", CORES, "--out", str(out), *options, str(CONFIG), deck],
+                          cwd=ROOT, capture_output=True, text=True)
     if done.returncode:
-        sys.exit(f"signoff sim {name} failed:\n{done.stdout}{done.stderr}")
+        sys.exit(f"signoff sim {deck} for run {name} failed:\n{done.stdout}{done.stderr}")
     return out
 
 
-def columns(path):
-    """wrdata's pairs of columns, as (x, [y1, y2, ...])."""
-    rows = [[float(value) for value in line.split()] for line in path.read_text().splitlines() if line.strip()]
-    if not rows:
-        sys.exit(f"{path} is empty")
-    x = [row[0] for row in rows]
-    return x, [[row[k] for row in rows] for k in range(1, len(rows[0]), 2)]
-
-
 def found(out, file_name):
-    """Every copy of the file that the runs of one bench wrote, with the run's folder."""
+    """Every copy of the file that the runs of one bench wrote."""
     paths = sorted(out.rglob(file_name))
     if not paths:
-        sys.exit(f"no {file_name} under {out}")
+        raise CurveError(f"no {file_name} under {out}")
     return paths
 
 
 def input_side(path):
-    """The input_side of the run that wrote the file, from the deck's parameter line in its folder."""
-    for deck in path.parent.glob("*.sp"):
-        match = re.search(r"input_side\s*=\s*(-?\d+)", deck.read_text())
-        if match:
-            return int(match[1])
-    sys.exit(f"no input_side in the deck beside {path}")
+    return round(parameter(path.parent / "run.sp", "input_side"))
 
 
 LEVELS = {-1: "0.5 V", 0: "mid-supply", 1: "vdd - 0.5 V"}
@@ -113,15 +136,62 @@ def steps_picture(outs):
     return figure
 
 
-def noise_picture(out):
-    figure, axis = plt.subplots(figsize=(6, 3.2))
-    for path in sorted(found(out, "noise_curve.txt"), key=input_side):
-        frequency, (density,) = columns(path)
-        axis.loglog(frequency, [value * 1e9 for value in density], label=f"input at {LEVELS[input_side(path)]}")
+def spectrum(path):
+    """Frequency and density in nV/rtHz of one noise curve, which must span 1 Hz to 1 MHz."""
+    frequency, (density,) = columns(path)
+    if min(frequency) > 1.001 or max(frequency) < 0.999e6:
+        raise CurveError(f"{path} spans {min(frequency):g} to {max(frequency):g} Hz, not 1 Hz to 1 MHz")
+    return frequency, [value * 1e9 for value in density]
+
+
+def noise_picture(typical, worst):
+    figure, axis = plt.subplots(figsize=(6, 3.4))
+    for path in sorted(found(typical, "noise_curve.txt"), key=input_side):
+        axis.loglog(*spectrum(path), label=f"typical, 27 C, input at {LEVELS[input_side(path)]}")
+    (path,) = found(worst, "noise_curve.txt")
+    axis.loglog(*spectrum(path), color="black", linestyle="--",
+                label=f"slow, 125 C, input at {LEVELS[input_side(path)]}")
+    axis.plot(list(NOISE_LIMITS), list(NOISE_LIMITS.values()), linestyle="none", marker="v", color="red",
+              label="limits at 10 Hz and 10 kHz")
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("input noise (nV/rtHz)")
+    axis.legend(fontsize=7)
+    axis.grid(True, which="both", linewidth=0.3)
+    return figure
+
+
+def load_picture(points, crossings):
+    figure, axis = plt.subplots(figsize=(6, 3.2))
+    axis.semilogx([load * 1e12 for load, _ in points], [margin for _, margin in points], marker=".",
+                  label="fast, 125 C, mid-supply, 10 kOhm")
+    for threshold in MARGIN_LIMITS:
+        axis.axhline(threshold, color="grey", linewidth=0.6, linestyle="--")
+        axis.annotate(f"{threshold} deg", (10, threshold), textcoords="offset points", xytext=(2, 3), fontsize=8,
+                      color="grey")
+        if crossings[threshold] is not None:
+            axis.plot(crossings[threshold] * 1e12, threshold, marker="o", color="red", linestyle="none")
+            axis.annotate(f"{crossings[threshold] * 1e12:.0f} pF", (crossings[threshold] * 1e12, threshold),
+                          textcoords="offset points", xytext=(6, 4), fontsize=8)
+    axis.set_xlabel("load capacitance (pF)")
+    axis.set_ylabel("phase margin (deg)")
     axis.legend(fontsize=8)
     axis.grid(True, which="both", linewidth=0.3)
+    return figure
+
+
+def mismatch_picture(out, spans):
+    figure, (curve_axis, span_axis) = plt.subplots(1, 2, figsize=(7.5, 3), gridspec_kw={"width_ratios": [3, 2]})
+    for path in found(out, "dc_curve.txt"):
+        _, (inp, error) = columns(path)
+        curve_axis.plot(inp, error, linewidth=0.5)
+    curve_axis.set_xlabel("input (V)")
+    curve_axis.set_ylabel("out - in (mV)")
+    curve_axis.grid(True, linewidth=0.3)
+    span_axis.hist(spans, bins=12)
+    span_axis.axvline(DC_SPAN_LIMIT, color="red", linewidth=0.8, label="limit")
+    span_axis.set_xlabel("error span (mV)")
+    span_axis.set_ylabel("samples")
+    span_axis.legend(fontsize=8)
     return figure
 
 
@@ -142,19 +212,51 @@ def save(figure, name):
     plt.close(figure)
 
 
+def summary(outs):
+    """The headline figures, as "name = value" lines under a comment that names their run."""
+    lines = []
+
+    (path,) = found(outs["noise_worst"], "noise_curve.txt")
+    frequency, density = spectrum(path)
+    lines += ["# run noise_worst: slow, 125 C, input at vdd - 0.5 V, from its 1 Hz to 1 MHz spectrum",
+              f"noise_worst_10hz_nv = {value_at(frequency, density, 10):.4g}",
+              f"noise_worst_10khz_nv = {value_at(frequency, density, 1e4):.4g}"]
+
+    points = sweep(outs["load_sweep"], "load_c", "phase_margin_deg", len(LOADS))
+    lines.append(f"# run load_sweep: fast, 125 C, mid-supply, {len(points)} loads from "
+                 f"{points[0][0] * 1e12:.3g} to {points[-1][0] * 1e12:.4g} pF with 10 kOhm")
+    margins, crossings = margin_lines(points, MARGIN_LIMITS)
+    lines += margins
+
+    spans = figure_of_runs(outs["dc_mismatch"], "error_span_mv", SAMPLES)
+    lines.append(f"# run dc_mismatch: typical, 27 C, {len(spans)} mismatch samples, error span from 0.2 V "
+                 f"to vdd - 0.2 V")
+    lines += span_lines(spans, DC_SPAN_LIMIT)
+    return lines, points, crossings, spans
+
+
 def main():
     outs = {}
-    for name, (bench, lines, options) in CURVES.items():
-        write_deck(name, bench, lines)
-        outs[name] = run(name, options)
+    for name, (bench, lines, replacements) in CURVE_DECKS.items():
+        write_deck(name, bench, lines, replacements)
+    for name, (deck, options) in CURVE_RUNS.items():
+        outs[name] = run(name, deck, options)
 
-    save(loop_picture(outs["loop_curve"]), "loop_gain")
-    save(steps_picture({name: outs[name] for name in ("step_normal_curve", "step_n_only_curve",
-                                                      "step_p_only_curve")}), "steps")
-    save(noise_picture(outs["noise_curve"]), "input_noise")
-    save(sweep_picture(outs["dc_curve"], "dc_curve.txt", 1, "out - in (mV)"), "dc_error")
-    save(sweep_picture(outs["iq_curve"], "iq_curve.txt", 1e6, "output quiescent current (uA)"),
-         "quiescent_current")
+    try:
+        lines, points, crossings, spans = summary(outs)
+        save(loop_picture(outs["loop_curve"]), "loop_gain")
+        save(load_picture(points, crossings), "load_margin")
+        save(steps_picture({name: outs[name] for name in ("step_normal_curve", "step_n_only_curve",
+                                                          "step_p_only_curve")}), "steps")
+        save(noise_picture(outs["noise_curve"], outs["noise_worst"]), "input_noise")
+        save(sweep_picture(outs["dc_curve"], "dc_curve.txt", 1, "out - in (mV)"), "dc_error")
+        save(mismatch_picture(outs["dc_mismatch"], spans), "dc_error_mismatch")
+        save(sweep_picture(outs["iq_curve"], "iq_curve.txt", 1e6, "output quiescent current (uA)"),
+             "quiescent_current")
+    except CurveError as error:
+        sys.exit(f"datasheet curves: {error}")
+    SUMMARY.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -108,7 +108,7 @@ make offsets-200  # offset sigma of each pair over 200 mismatch samples at typic
 make crossings    # each block's shortest bench at the crossings of the specification's ranges, outside CI
 make model        # the Verilog-A model, compiled with OpenVAF into build/model/courail.osdi
 make model-records  # long records of the model at typical into build/model/records, outside CI
-make datasheet-curves  # the datasheet's curves at typical, outside CI (it needs matplotlib)
+make datasheet-curves  # the datasheet's curves at typical and at the worst corners, outside CI (it needs matplotlib)
 make datasheet-rows RUN="..."  # the datasheet's table of rows from the last signoff runs, outside CI
 ```
 

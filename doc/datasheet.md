@@ -132,12 +132,14 @@ not been rerun on the circuit with the folding sources above the tails.
 | Current down the output branch (M5b to M6b), 50 uA per pair side, gate_n on the class-AB bias | at least 45.1, at most 78.7 | uA | 56.79 to 56.83 | 56.15 | fast temp=-40 | 11.05 | extracted layout |
 <!-- end of rows -->
 
-## Typical curves
+## Curves
 
-All curves are at typical (tt, 5 V, 27 C) with the core from its extracted layout and the other blocks from
-their schematics. `make datasheet-curves` makes them with `doc/datasheet/curves.py`, which copies each bench
-deck, adds the lines that write its curve and runs it through `signoff sim doc/datasheet/curves.toml`. The
-pictures below come from that command on commit 1bfddb5, and the figures quoted with them from its runs.
+The curves are at typical (tt, 5 V, 27 C) unless a worst corner is named with them, and every one has the core
+from its extracted layout and the other blocks from their schematics. `make datasheet-curves` makes them with
+`doc/datasheet/curves.py`, which copies each bench deck, adds the lines that write its curve and runs it through
+`signoff sim doc/datasheet/curves.toml`, each run in its own folder under `build/datasheet/runs/`. The pictures
+below come from that command on commit a5be6be, and the figures quoted with them from its runs. The figures
+quoted with the typical curves are the same as those of commit 1bfddb5.
 
 Loop gain and phase at three input levels. Near a rail only one pair conducts, and at mid-supply both pairs
 add their transconductance, so the crossing moves from 3.8 MHz (phase margin 77 degrees) at vdd - 0.5 V and
@@ -152,9 +154,11 @@ to 1 mV in 0.16, 0.28 and 0.29 us, with 3.9 % overshoot on the worse edge in nor
 
 ![Steps](datasheet/steps.png)
 
-Input-referred noise from 1 Hz to 1 MHz at three input levels. At 10 kHz it is 14.0 nV/rtHz at mid-supply,
-23.6 nV/rtHz at 0.5 V and 23.2 nV/rtHz at vdd - 0.5 V, where one pair's transconductance divides the noise
-of all four summing-stage sources.
+Input-referred noise from 1 Hz to 1 MHz at three input levels at typical, and at the worst corner of both noise
+rows (slow, 125 C, input at vdd - 0.5 V, dashed). The triangles mark the limits of 300 nV/rtHz at 10 Hz and
+30 nV/rtHz at 10 kHz. At typical and 10 kHz the noise is 14.0 nV/rtHz at mid-supply, 23.6 nV/rtHz at 0.5 V and
+23.2 nV/rtHz at vdd - 0.5 V, where one pair's transconductance divides the noise of all four summing-stage
+sources.
 
 ![Input noise](datasheet/input_noise.png)
 
@@ -165,6 +169,32 @@ DC error (out - in) over a slow input ramp from 0.2 V to vdd - 0.2 V. Its span i
 Quiescent current of the output stage (mean of the PMOS and NMOS drain currents) over the same ramp.
 
 ![Output quiescent current](datasheet/quiescent_current.png)
+
+The worst-corner figures below are a first cut on the present sizes. They come from the runs noise_worst,
+load_sweep and dc_mismatch of `make datasheet-curves` on commit a5be6be, which writes them to
+`build/datasheet/summary.txt`. The load sweep keeps the 10 kOhm and steps the capacitor from 10 pF to 1 nF in 21
+points, and each largest load is interpolated on a log scale between the two points around its crossing. Note
+that the gain margin of the same runs is already 9.97 dB at 79.4 pF, below the project's 10 dB row. The
+mismatch samples use fixed seeds. The DC error rows are simulated without mismatch, so their 0.86 mV at typical
+is the span of the nominal circuit.
+
+| Figure | Value | Limit | Conditions | Run |
+|---|---|---|---|---|
+| Input noise at 10 Hz | 424 nV/rtHz | at most 300 (stretch) | slow, 125 C, input at vdd - 0.5 V | noise_worst |
+| Input noise at 10 kHz | 28.5 nV/rtHz | at most 30 | slow, 125 C, input at vdd - 0.5 V | noise_worst |
+| Largest load with a phase margin of 55 degrees | 98 pF | | fast, 125 C, mid-supply, 10 kOhm | load_sweep |
+| Largest load with a phase margin of 45 degrees | 168 pF | | fast, 125 C, mid-supply, 10 kOhm | load_sweep |
+| DC error span, smallest and largest of 30 samples | 0.49 and 2.84 mV | at most 3 | typical, 27 C | dc_mismatch |
+| DC error span, mean and sigma of 30 samples | 1.53 and 0.65 mV | | typical, 27 C | dc_mismatch |
+| Samples with a DC error span above 3 mV | 0 of 30 | | typical, 27 C | dc_mismatch |
+
+Phase margin against load capacitance, with the 55 and 45 degree thresholds and their crossings.
+
+![Phase margin against load capacitance](datasheet/load_margin.png)
+
+DC error of the 30 mismatch samples over the input ramp, and their error spans against the 3 mV limit.
+
+![DC error over mismatch](datasheet/dc_error_mismatch.png)
 
 ## Test modes
 

@@ -219,12 +219,12 @@ set well_left [expr {$left_x + $ring_width + 1.0}]
 set nring_left [expr {$well_left + 0.5}]
 set content_left [expr {$nring_left + $ring_width + 0.8}]
 
-# bottom mirror M4a/M4b, W = 240 and nf = 12 each: two rows of single fingers, A B B A ... in one and
+# bottom mirror M4a/M4b, W = 400 and nf = 20 each: two rows of single fingers, A B B A ... in one and
 # B A A B ... in the other, so both centroids sit in the middle of the pair of rows. A dummy finger closes each
 # row.
 set m4_w 20
-set m4_l 3
-set m4_nf 12
+set m4_l 2.3
+set m4_nf 20
 set row1_y 1.93
 set tap1_y [expr {$row1_y + $m4_w + 1.17}]
 set row2_y [expr {$tap1_y + $ring_width + 0.93}]

@@ -133,9 +133,14 @@ def main():
     value, at = worst(heavy, "gain_margin_db", pick=min)
     rows.append(("Gain margin, 100 pF || 10 kOhm", f"{value:.1f} dB", at))
 
-    steps, _ = sim("step_normal", "step_normal", "fast", "--at", "temp=125", extracted=x)
-    value, at = max(worst(steps, figure) for figure in ("overshoot_pct", "overshoot_low_pct", "overshoot_high_pct"))
-    rows.append(("Overshoot, worst of the three normal-mode steps", f"{value:.2f} %", at))
+    overshoots = ("overshoot_pct", "overshoot_low_pct", "overshoot_high_pct")
+    steps = [run for corner in CORNERS for run in sim("step_normal", "step_normal", corner, "--at", TEMPS,
+                                                      extracted=x)[0]]
+    value, at = max(worst(steps, figure, only=lambda corner, conditions: corner == "fast"
+                          and conditions["temp"] == 125) for figure in overshoots)
+    rows.append(("Overshoot, worst of the three normal-mode steps at fast, 125 C", f"{value:.2f} %", at))
+    value, at = max(worst(steps, figure) for figure in overshoots)
+    rows.append(("Overshoot, worst of the three normal-mode steps, every corner", f"{value:.2f} %", at))
 
     for bench, row, label, unit in (("overload", "overload_recovery", "Overload recovery, worst sample", "mV"),
                                     ("startup", "startup_mismatch", "Start-up over mismatch, worst sample", "us")):

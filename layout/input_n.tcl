@@ -64,7 +64,7 @@ set fold_b_x -1.4
 
 # input pair: two-finger units in A B B A order, a dummy finger at each end
 set pair_w 50
-set pair_l 2
+set pair_l 2.5
 set sa_strap [list [expr {$pair_y + 49.43}] [expr {$pair_y + 50.03}]]
 set sb_strap [list [expr {$pair_y + 48.48}] [expr {$pair_y + 49.08}]]
 set pair_fold(A) [list [expr {$pair_y + 24.5}] [expr {$pair_y + 25.1}]]
@@ -81,7 +81,8 @@ set dummies 0
 set pair_units {}
 set pair_taps {}
 set pair_gap 1.2
-foreach kind {D A B B A A B B A A B B A D} {
+set pair_order [concat D [lrepeat 6 A B B A] D]
+foreach kind $pair_order {
     if {$x > 0} {
         lappend pair_taps [expr {$x - $pair_gap/2}]
     }
@@ -130,7 +131,7 @@ via2_at $fold_b_x [expr {[lindex $pair_fold(B) 0] + 0.3}]
 # that body plus a 2.16 um head at each end.
 set column_x [expr {$pair_right + 1.5}]
 set rs_top [expr {$pair_y + 0.13 + $pair_w}]
-set rs_length 16.49
+set rs_length 10.66
 set rs_y [expr {$rs_top - $rs_length}]
 set rd_length 33.43
 set rd_y [expr {$rs_y - 1.0 - $rd_length}]
@@ -140,7 +141,7 @@ set rd_group_x [expr {$column_x + (4*2.85 + 3.0 - (4*1.41 + 3.0))/2}]
 set names {rs_dummy_1 rsa rsb rs_dummy_2}
 for {set k 0} {$k < 4} {incr k} {
     set rs_x($k) [expr {$column_x + $k*$rs_pitch}]
-    place [lindex $names $k] res_high_po_2p85 $rs_x($k) $rs_y l 12.33 guard 0
+    place [lindex $names $k] res_high_po_2p85 $rs_x($k) $rs_y l 6.5 guard 0
 }
 set names {rd_dummy_1 rda rdb rd_dummy_2}
 for {set k 0} {$k < 4} {incr k} {

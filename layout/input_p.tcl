@@ -177,7 +177,7 @@ tap [expr {$column_x + 0.4}] $strip_y [expr {$column_right - 0.4}] [expr {$strip
 # Rsa and Rsb: D A B D, whole resistors, all drawn the same way up, tops level with the pair's fingers.
 # The generator draws the body 0.16 um shorter than l and extraction adds it back, so each unit is given
 # its schematic length. An outline is that body plus a 2.16 um head at each end.
-set rs_length 16.49
+set rs_length 10.66
 set rs_y [expr {$pair_top - $rs_length}]
 set rs_pitch [expr {2.85 + 1.0}]
 set rs_group_x [expr {$column_middle - (4*2.85 + 3*1.0)/2}]
@@ -185,7 +185,7 @@ set names {rs_dummy_1 rsa rsb rs_dummy_2}
 for {set k 0} {$k < 4} {incr k} {
     set rs_x($k) [expr {$rs_group_x + $k*$rs_pitch}]
     set rs_middle($k) [expr {$rs_x($k) + 1.425}]
-    place [lindex $names $k] res_high_po_2p85 $rs_x($k) $rs_y l 12.33 guard 0
+    place [lindex $names $k] res_high_po_2p85 $rs_x($k) $rs_y l 6.5 guard 0
 }
 
 # sources along the pair's top into the tops of Rsa and Rsb

@@ -129,9 +129,9 @@ def main():
 
     heavy, _ = sim("loop_heavy", "loop_heavy", "fast", "--at", "temp=125", "--at", "input_side=0", extracted=x)
     value, at = worst(heavy, "phase_margin_deg", pick=min)
-    rows.append(("Phase margin, 100 pF || 10 kOhm", f"{value:.1f} deg", at))
+    rows.append(("Phase margin, 100 pF in parallel with 10 kOhm", f"{value:.1f} deg", at))
     value, at = worst(heavy, "gain_margin_db", pick=min)
-    rows.append(("Gain margin, 100 pF || 10 kOhm", f"{value:.1f} dB", at))
+    rows.append(("Gain margin, 100 pF in parallel with 10 kOhm", f"{value:.1f} dB", at))
 
     overshoots = ("overshoot_pct", "overshoot_low_pct", "overshoot_high_pct")
     steps = [run for corner in CORNERS for run in sim("step_normal", "step_normal", corner, "--at", TEMPS,

@@ -17,7 +17,7 @@ PYTEST ?= /usr/bin/python3 -m pytest
 PYTHON_TIME := /usr/bin/python3 -c 'import json, sys; print("%.0f s" % json.load(open(sys.argv[1]))["checks"]["faults"]["seconds"])'
 
 .PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings \
-  attempt-figures clean
+  attempt-figures offset-breakdown clean
 
 all: netlist layout logic model
 	@for bench in $(MAIN_BENCHES); do \
@@ -67,7 +67,7 @@ doc/layout/%.png: build/layout/%.gds layout/render.py
 # The datasheet's curves at typical and at the worst corners, outside CI, committed together with curves.py (it needs
 # matplotlib). The headline figures go to build/datasheet/summary.txt.
 datasheet-curves: netlist layout logic
-	python3 doc/datasheet/curves.py
+	$(PYTHON_EXE) doc/datasheet/curves.py
 
 # One attempt's figures for doc/attempts/, on the schematic of every block, outside CI
 attempt-figures: netlist logic model
@@ -101,6 +101,15 @@ offsets-200: netlist layout logic
 	  signoff/courail.toml offset_n offset_p offset_normal
 	signoff sim --out build/signoff/offsets-200-schematic --corner typical --samples 200 --schematic \
 	  signoff/courail.toml offset_n offset_p offset_normal
+
+# The normal-mode offset's sigma by device, outside CI: the nominal deck at typical on the schematic, then each
+# kit MOS and poly resistor moved by the kit's own sigma either way (doc/attempts/offset_breakdown.py)
+offset-breakdown: netlist logic
+	signoff sim --out build/offset-breakdown/deck --corner typical --samples 0 --schematic \
+	  signoff/courail.toml offset_normal
+	python3 doc/attempts/offset_breakdown.py build/offset-breakdown/deck/spec/offset_normal/typical/run.sp \
+	  offset_low_mv offset_high_mv --work build/offset-breakdown/runs --jobs $${JOBS:-4} \
+	  --csv build/offset-breakdown/contributions.csv
 
 # Long records of the model at typical, outside CI: DC error in 1 mV steps, input noise from 1 Hz to 1 MHz, a
 # step sequence through the three modes, and the project's step, DC and noise benches on the model and the

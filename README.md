@@ -19,61 +19,70 @@ production tester turn off either pair and bring the bias current out to a pin.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/courail.toml` inside `make test` on commit 1bfddb5,
-2026-12-23 (run 7). In that run the core (input_n, input_p and summing_stage) is simulated from its extracted layout
-(capacitance only) and the other five leaves from their schematics, so every transistor figure is "core
+The figures below come from the whole `signoff run signoff/courail.toml` on commit c297d2f, 2026-12-24 (run 9),
+which ended SIGNOFF PASS. In that run the core (input_n, input_p and summing_stage) is simulated from its extracted
+layout (capacitance only) and the other five leaves from their schematics, so every transistor figure is "core
 extracted, other blocks schematic". The worst case is over the typical, slow and fast corners at -40 C and
 125 C, as the rows define them. The datasheet (`doc/datasheet.md`) has every row with its typical value,
 margin and source.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Unity-gain bandwidth | at least 2 MHz | 2.72 MHz | slow, input 0.5 V below vdd, 125 C |
-| Phase margin | at least 55 deg | 65.5 deg | fast, mid-supply, 125 C |
-| DC error span, 0.2 V to vdd - 0.2 V | at most 3 mV | 0.88 mV | typical, 125 C |
-| Settling, 1 V step, normal mode | at most 2 us | 0.20 us | slow, 125 C |
-| Settling, NMOS-only mode (mode loaded through the register) | at most 2 us | 0.36 us | slow, -40 C |
-| Settling, PMOS-only mode (mode loaded through the register) | at most 2 us | 0.38 us | slow, 125 C |
-| Input noise at 10 kHz | at most 30 nV/rtHz | 28.5 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
-| Offset sigma, NMOS pair (30 samples) | at most 2.5 mV | 1.34 mV | typical |
-| Offset sigma, PMOS pair (30 samples) | at most 2.5 mV | 1.26 mV | typical |
+| Unity-gain bandwidth | at least 2 MHz | 2.50 MHz | slow, input 0.5 V above vss, 125 C |
+| Phase margin | at least 55 deg | 65.1 deg | fast, mid-supply, -40 C |
+| DC error span, 0.2 V to vdd - 0.2 V | at most 3 mV | 0.22 mV | typical, -40 C |
+| Settling, 1 V step, normal mode | at most 2 us | 0.26 us | slow, 125 C |
+| Settling, NMOS-only mode (mode loaded through the register) | at most 2 us | 0.43 us | slow, 125 C |
+| Settling, PMOS-only mode (mode loaded through the register) | at most 2 us | 0.47 us | slow, 125 C |
+| Input noise at 10 kHz | at most 30 nV/rtHz | 20.5 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
+| Offset sigma, NMOS pair (30 samples) | at most 2.5 mV | 1.20 mV | typical |
+| Offset sigma, PMOS pair (30 samples) | at most 2.5 mV | 1.46 mV | typical |
 | Quiescent supply current | at most 800 uA | 540 uA | typical, 5 V, 27 C |
-| Tracking error over a rail-to-rail ramp | at most 10 mV | 3.5 mV | typical, 125 C |
-| Start-up in every supply order | at most 20 us | 10.9 us | slow, input 0.5 V above vss, -40 C |
-| Model unity-gain bandwidth against the transistors | at most 10 % | 3.8 % | fast, -40 C |
+| Tracking error over a rail-to-rail ramp | at most 10 mV | 3.0 mV | slow, 125 C |
+| Start-up in every supply order | at most 20 us | 11.2 us | slow, input 0.5 V above vss, -40 C |
+| Model unity-gain bandwidth against the transistors | at most 10 % | 5.9 % | fast, -40 C |
 | Register bench, failed checks | 0 | 0 | RTL in Icarus |
 | Register reset test, unknown outputs | 0 | 0 | RTL in Icarus, test_clk held at 0 and at 1 |
 | Register setup and hold slack after routing | at least 0 ns | 14.36 and 0.20 ns | slow and fast Liberty, 5 % derate |
 | Register detailed-route violations | 0 | 0 | OpenROAD, sky130_fd_sc_hd |
 | Recovery 5 us after the input leaves a rail, every one of 10 mismatch samples (project row) | at most 1 mV | 0.001 mV | every corner, both rails |
-| Start-up at vdd - 0.5 V, every one of 10 mismatch samples (project row) | at most 20 us | 10.9 us | typical, -40 C |
-| Gain margin (project row) | at least 10 dB | 14.7 dB | fast, input 0.5 V below vdd, 125 C |
-| Overshoot of the normal-mode steps 2 to 3 V, 0.5 to 1.5 V and 3.5 to 4.5 V (project rows) | at most 10 % | 5.0, 4.2 and 2.7 % | typical, -40 C (the first two); fast, 125 C |
-| Settling of the low and high normal-mode steps (project rows) | at most 2 us | 0.31 and 0.64 us | slow, 125 C |
-| Overshoot of the test-mode steps (project rows) | at most 10 % | 1.9 and 0.04 % | NMOS-only and PMOS-only mode, fast, 125 C |
-| Normal-mode offset sigma at 0.5 V and vdd - 0.5 V, 30 samples (project rows) | at most 2.5 mV | 1.74 and 1.31 mV | typical |
+| Start-up at vdd - 0.5 V, every one of 10 mismatch samples (project row) | at most 20 us | 11.1 us | typical, -40 C |
+| Gain margin (project row) | at least 10 dB | 12.1 dB | fast, input 0.5 V below vdd, 125 C |
+| Overshoot of the normal-mode steps 2 to 3 V, 0.5 to 1.5 V and 3.5 to 4.5 V (project rows) | at most 10 % | 7.2, 6.5 and 5.6 % | typical, -40 C (the first two); fast, 125 C |
+| Settling of the low and high normal-mode steps (project rows) | at most 2 us | 0.37 and 0.69 us | slow, 125 C |
+| Overshoot of the test-mode steps (project rows) | at most 10 % | 3.4 and 0.03 % | NMOS-only mode, fast, 125 C; PMOS-only mode, fast, -40 C |
+| Normal-mode offset sigma at 0.5 V and vdd - 0.5 V, 30 samples (project rows) | at most 2.5 mV | 1.77 and 1.17 mV | typical |
 | Vds of the output-branch PMOS and NMOS cascodes (project rows) | at least 172.5 and 140.1 mV | 273 and 196 mV | slow, 125 C |
-| Loop-gain phase at 1 Hz (project row) | within 90 deg of zero | -0.36 deg | slow, input 0.5 V below vdd, -40 C |
-| Output distance from the rails (stretch) | at most 50 mV | 26.7 mV | fast, 125 C |
-| Input noise at 10 Hz (stretch, not met) | at most 300 nV/rtHz | 424 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
+| Loop-gain phase at 1 Hz (project row) | within 90 deg of zero | -0.53 deg | slow, input 0.5 V below vdd, -40 C |
+| Output distance from the rails (stretch) | at most 50 mV | 25.2 mV | fast, 125 C |
+| Input noise at 10 Hz (stretch) | at most 300 nV/rtHz | 281.6 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
 
 No folding node can collapse: the top summing sources carry 110 uA against the 100 uA NMOS tail, and the bottom
 mirror 110 uA at rest, so the output recovers from either rail in every mismatch sample
 (`doc/notes/folding-current-redesign.md`). The cascode biases are replicas of the top sources and the bottom
 mirror, so the output-branch cascodes keep their headroom when the passives and transistors move apart
-(`doc/notes/cascode-headroom-at-fast-high-passives.md`). The 10 kHz noise has the thinnest margin of the
-locked rows (28.5 against 30 nV/rtHz), and the normal-mode offset at 0.5 V that of the offset rows (1.74 mV over
-30 samples against 2.5). The 200-sample offsets of the README's earlier runs (1.15 and 1.05 mV on commit
-7bbb189) belong to the circuit before the folding-current repair; `make offsets-200` has not been run since.
+(`doc/notes/cascode-headroom-at-fast-high-passives.md`). The flicker noise was taken down where it is made
+(`doc/attempts/`, three attempts): both pairs' source resistors at 0.88 kOhm so that their Gm divides the
+summing stage's noise, the NMOS pair at twice its gate area in fingers of 50 um, the bottom mirror at a W/L that
+keeps it saturated at the bottom of the range (`doc/notes/bottom-mirror-headroom-at-low-input.md`), and six
+Miller units in place of four to hold the bandwidth. The 10 kHz noise went from 28.5 to 20.5 nV/rtHz and the
+10 Hz noise from 424 to 282, under the stretch row's 300. The price is the input capacitance, which more than
+doubles with the input at 0.5 V (4.4 pF at typical, schematic), 2.6 dB of gain margin and input_n's area. The
+normal-mode offset at 0.5 V keeps the least margin of the offset rows (1.77 mV over 30 samples against 2.5);
+two thirds of it come from the summing stage's degeneration resistors (`make offset-breakdown`,
+`doc/notes/offset-by-device.md`). Over 200 samples
+(`make offsets-200` on commit c297d2f, core extracted) the offset sigmas are 1.04 mV (NMOS pair), 1.28 mV (PMOS
+pair), and 1.49 and 1.01 mV in normal mode at 0.5 V and vdd - 0.5 V; with every block from its schematic they are
+1.00, 1.28, 1.51 and 0.98 mV.
 
 The drawn blocks each pass their own configuration (zero DRC errors in KLayout's deck and Magic's full rules,
-an LVS match, and one row on the block alone on its extracted netlist), each SIGNOFF PASS in run 7.
+an LVS match, and one row on the block alone on its extracted netlist), each SIGNOFF PASS in run 9.
 
 | Block | Area | Own row | Worst, extracted |
 |---|---|---|---|
-| input_n | 9940 um2 | Gm of the pair at least 202 uS | 272.6 uS (slow, 125 C) |
-| input_p | 8059 um2 | Gm of the pair at least 206 uS | 291.3 uS (slow, 125 C) |
-| summing_stage | 12634 um2 | output-branch current 45.1 to 78.7 uA | 56.2 to 57.2 uA (fast, -40 and 125 C) |
+| input_n | 19496 um2 | Gm of the pair at least 302 uS | 382.7 uS (slow, 125 C) |
+| input_p | 8059 um2 | Gm of the pair at least 306 uS | 381.4 uS (slow, 125 C) |
+| summing_stage | 14650 um2 | output-branch current 45.1 to 78.7 uA | 56.2 to 57.3 uA (fast, -40 and 125 C) |
 
 ![input_n](doc/layout/input_n.png) ![input_p](doc/layout/input_p.png)
 ![summing_stage](doc/layout/summing_stage.png)
@@ -83,17 +92,16 @@ crossings`, commit 9ca5c49, `doc/crossings.rst`), and every figure meets its row
 are the NMOS cascode's Vds at fast transistors with high passives, 125 C (152.2 mV against 140.1), and the
 output quiescent current's spread at the same crossing, -40 C (27.0 % against 30).
 
-Run 7 caught all four planted faults, in 62 s of the amplifier's 785 s: the reference diode left open (bias
-monitor current), one Miller capacitor built from a single MIM unit (high step overshoot), the top summing
-sources drawn with a quarter of their fingers (middle step overshoot) and a register that takes the keys in
-either order (register bench). The layout fault of input_n is caught in that block's own configuration.
-`signoff/pending` holds the 10 Hz stretch row, the only row not met, which needs more gate area in the pairs
-or a chopped input stage. It also lists the parts of the plan not built yet: the layouts of the five other
-leaves, the macro with its LEF, the views and the chopped mode.
+Run 9 caught all four planted faults, in 71 s beside the 846 s of the amplifier's rows: the reference diode left
+open (bias monitor current), one Miller capacitor built from a single MIM unit (high step overshoot), the top
+summing sources drawn with a quarter of their fingers (low step overshoot, 13.6 % against 10) and a register that
+takes the keys in either order (register bench). The layout fault of input_n is caught in that block's own
+configuration. Every row is met, so `signoff/pending` lists only the parts of the plan not built yet: the layouts
+of the five other leaves, the macro with its LEF, the views and the chopped mode.
 
 The Verilog-A model `model/courail.va` is set at each corner from block simulations by the model bench, and
-its unity-gain bandwidth at mid-supply is within 3.8 % of the transistors' at every corner and temperature
-(run 7). `doc/model.md` has its equations, parameters, long records and known differences. The test-mode
+its unity-gain bandwidth at mid-supply is within 5.9 % of the transistors' at every corner and temperature
+(run 9). `doc/model.md` has its equations, parameters, long records and known differences. The test-mode
 register `logic/test_mode_register.sv` has a self-checking Icarus bench, a reset test and one OpenROAD flow
 script (`logic/flow/run.sh`). `doc/tester.md` describes the production tester's procedure, and the datasheet
 gives the register map.
@@ -105,10 +113,11 @@ make              # netlists the leaves, draws the layouts and runs the main ben
 make test         # what CI runs: every configuration in signoff/ through signoff run, then the bench tests
 make layout-png   # pictures of the drawn blocks in doc/layout, with $PYTHON_EXE (it needs the klayout module)
 make offsets-200  # offset sigma of each pair over 200 mismatch samples at typical, outside CI
+make offset-breakdown  # the normal-mode offset's sigma by device at typical on the schematic, outside CI
 make crossings    # each block's shortest bench at the crossings of the specification's ranges, outside CI
 make model        # the Verilog-A model, compiled with OpenVAF into build/model/courail.osdi
 make model-records  # long records of the model at typical into build/model/records, outside CI
-make datasheet-curves  # the datasheet's curves at typical and at the worst corners, outside CI (it needs matplotlib)
+make datasheet-curves  # the datasheet's curves at typical and at the worst corners, outside CI, with $PYTHON_EXE (it needs matplotlib)
 make datasheet-rows RUN="..."  # the datasheet's table of rows from the last signoff runs, outside CI
 ```
 

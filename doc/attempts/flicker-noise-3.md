@@ -78,3 +78,11 @@ margin, 8 % of bandwidth at the bottom, two more Miller units, and input_n's are
 commit 7851581 for "Before", outside CI, 2026-12-23. The steps of "How we got there" are scratch
 `signoff sim ... --schematic` runs of the noise, loop and step_normal benches at the corners named, on trial sizes
 that were not kept.
+
+## The kept design with the core extracted
+
+The whole sign-off of commit c297d2f (run 9, `signoff run signoff/courail.toml`, input_n, input_p and
+summing_stage from their redrawn layouts, the other blocks from their schematics) ended SIGNOFF PASS with the
+noise at 20.49 nV/rtHz at 10 kHz and 281.6 nV/rtHz at 10 Hz (both at slow, 125 C, input 0.5 V below vdd), the
+lowest unity-gain bandwidth 2.50 MHz, the lowest phase margin 65.1 degrees, the lowest gain margin 12.1 dB and the
+worst normal-mode overshoot 7.2 % (typical, -40 C).

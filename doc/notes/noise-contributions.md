@@ -1,11 +1,36 @@
 # What the noise contributions showed
 
-We read the per-device contributions that the noise bench writes at 10 kHz (noise_10khz.txt in each run folder) once after each change of the input stages. The last reading was of the typical runs at both temperatures and the three input_side values, after the noise fix.
+After each noise run the sign-off calls `benches/noise_contributors.py`, which groups the bench's per-device
+contributions at 10 Hz and 10 kHz by device (the fingers of an extracted device joined) and writes the
+input-referred table to the run's post.log. These readings are from run 9 (`signoff run signoff/courail.toml` on
+commit c297d2f, 2026-12-24, core extracted, other blocks schematic).
 
-- The poly resistors make noise. Together they give 8.2 to 19.2 nV/rtHz of the 12.7 to 28.5 nV/rtHz total, the source resistors of the working pair and the summing-stage degeneration resistors being the largest.
+At the worst point of both noise rows (slow, 125 C, input 0.5 V below vdd, only the NMOS pair working):
+
+| Device | 10 Hz (nV/rtHz) | Share | 10 kHz (nV/rtHz) | Share |
+|---|---|---|---|---|
+| M1a, M1b (NMOS pair) | 147.6 each | 55.0 % | 8.49 each | 34.3 % |
+| M4a, M4b (bottom mirror) | 122.8 each | 38.0 % | 6.44 each | 19.7 % |
+| M3a, M3b (top sources) | 41.4 and 41.0 | 4.3 % | 2.37 and 2.35 | 2.6 % |
+| Rsa, Rsb (NMOS pair's source resistors) | 5.8 each | 0.0 % | 5.76 each | 15.8 % |
+| Rd3a, Rd3b, Rd4a, Rd4b (summing stage's degeneration) | 5.2 each | 0.0 % | 5.21 to 5.24 | 26.0 % |
+| Total | 281.6 | | 20.49 | |
+
+With the input at 0.5 V (slow, 125 C, only the PMOS pair working) the bottom mirror leads at 10 Hz with 62.7 %
+of 240.3 nV/rtHz, then the PMOS pair with 18.2 % and input_n's MDa and MDb (which steer the NMOS tail into the
+folding nodes while that pair is out of headroom) with 8.8 %; at 10 kHz the total is 19.6 nV/rtHz. At mid-supply (typical, 125 C) both pairs share the
+noise and the total is 164.3 and 12.1 nV/rtHz.
+
+- At 10 Hz the flicker noise of the working pair and the bottom mirror gives more than nine tenths of the power.
+  The bias tree and the cascodes give about 2 % once the bottom mirror stays saturated at the bottom of the
+  range (note "Bottom mirror out of headroom with the input at 0.5 V").
+- At 10 kHz the poly resistors give about two fifths of the power, the summing stage's four degeneration
+  resistors the largest part; they would be the next place for the white noise, at the cost of the top sources'
+  headroom.
 - No device gives a negative contribution.
-- Seven to ten NMOS devices give NaN: logic transistors of mode_switches (M2, M11, M12, M15, M20, M24, M30) and, at -40 C, the keeper M10 of each level shifter. All of them are fully on with no drain-source voltage, which is the case in which the kit's nfet_g5v0d10v5 thermal-noise model breaks down. In every run the printed total equals the root-sum-square of the finite contributions, so ngspice leaves the NaN terms out of the total.
-
-These devices sit on logic nets that drive only the gates of switches that are off in normal mode, so their true contribution to the output is expected to be negligible, but that has not been computed. They must be looked at again if mode_switches or the level shifter changes.
-
-Runs: `signoff sim` of the noise bench at typical on the netlists of commit 6110b94, outside CI, 2026-12-22.
+- Seven NMOS devices give NaN: logic transistors of mode_switches (M2, M11, M12, M15, M20, M24, M30). All of them
+  are fully on with no drain-source voltage, the case in which the kit's nfet_g5v0d10v5 thermal-noise model breaks
+  down. The script lists them in each post.log; in every run the printed total equals the root-sum-square of the
+  finite contributions, so ngspice leaves the NaN terms out of the total. These devices drive only the gates of
+  switches that are off in normal mode, so their true contribution is expected to be negligible, but that has not
+  been computed.

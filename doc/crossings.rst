@@ -48,11 +48,13 @@ operating_point, the whole amplifier through loop and the steps.
 Results
 -------
 
-Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit 9ca5c49,
-2026-12-23, with the drawn core extracted. The operating-point bench also judges the two cascode headroom rows
-there, because the cascodes once missed them at D, 125 C. The thinnest margins are the NMOS cascode's Vds at
-D, 125 C (152.2 mV against 140.1) and the output quiescent current's spread at D, -40 C (27.0 % against 30).
-The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mid-supply).
+Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit c297d2f,
+2026-12-24, with the drawn core extracted, on the sizes of the flicker-noise work (the previous run, on
+commit 9ca5c49, met every row as well). The operating-point bench also judges the two cascode
+headroom rows there, because the cascodes once missed them at D, 125 C. The thinnest margins are the NMOS
+cascode's Vds at D, 125 C (152.2 mV against 140.1), the output quiescent current's spread at D, -40 C (26.8 %
+against 30) and the normal-mode overshoot at D, -40 C (8.7 % against 10, the rising 2 to 3 V step). The lowest
+bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 degrees (B, mid-supply).
 
 .. list-table::
    :header-rows: 1
@@ -68,31 +70,31 @@ The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mi
      - D hot
    * - input_n
      - input_n_gm: Gm (uS)
-     - at least 202
-     - 348.2
-     - 325.1
-     - 412.4
-     - 324.7
-     - 347.4
-     - 280.1
+     - at least 302
+     - 515.0
+     - 439.8
+     - 587.2
+     - 438.6
+     - 514.6
+     - 394.7
    * - input_p
      - input_p_gm: Gm (uS)
-     - at least 206
-     - 348.5
-     - 338.2
-     - 402.5
-     - 337.4
-     - 346.7
-     - 295.1
+     - at least 306
+     - 469.7
+     - 425.8
+     - 518.3
+     - 424.3
+     - 466.9
+     - 388.2
    * - summing_stage
      - summing_stage_bias: output-branch current (uA)
      - 45.1 to 78.7
-     - 57.25
-     - 56.23
-     - 56.39
-     - 56.47
-     - 57.04
-     - 57.04
+     - 57.31
+     - 56.37
+     - 56.45
+     - 56.55
+     - 57.14
+     - 57.19
    * - class_ab, output_stage
      - operating_point: PMOS cascode Vds (mV)
      - at least 172.5
@@ -114,30 +116,30 @@ The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mi
    * - 
      - operating_point: output NMOS current, mid-supply (uA)
      - 50 to 400
-     - 116.4
-     - 116.2
-     - 68.64
-     - 88.95
-     - 160.6
-     - 176.1
+     - 116.6
+     - 116.3
+     - 68.75
+     - 89.08
+     - 160.9
+     - 176.3
    * - 
      - operating_point: quiescent change over the input range (%)
      - at most 30
-     - 11.69
-     - 2.89
-     - 6.28
-     - 6.34
-     - 27.00
-     - 11.60
+     - 11.46
+     - 2.75
+     - 6.32
+     - 6.50
+     - 26.77
+     - 11.44
    * - 
      - operating_point: quiescent change in the test modes (%)
      - at most 30
-     - 2.64
-     - 1.55
-     - 3.76
-     - 0.54
-     - 6.17
-     - 1.15
+     - 2.43
+     - 1.46
+     - 3.59
+     - 0.42
+     - 5.99
+     - 1.04
    * - level_shifter
      - level_shifter: rise delay (ns)
      - at most 100
@@ -159,21 +161,21 @@ The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mi
    * - mode_switches
      - mode_check: disabled tail (%)
      - at most 1
-     - 0.00172
-     - 0.0174
-     - 0.0016
-     - 0.0152
-     - 9.4e-04
-     - 0.0164
+     - 0.00232
+     - 0.0254
+     - 0.00256
+     - 0.0233
+     - 0.00176
+     - 0.0240
    * - 
      - mode_check: output error in a test mode (mV)
      - at most 10
-     - 0.288
-     - 1.58
-     - 0.388
-     - 0.715
-     - 0.795
-     - 1.72
+     - 0.167
+     - 0.541
+     - 0.182
+     - 0.318
+     - 0.309
+     - 0.607
    * - bias_tree
      - bias_monitor: ibias_out current (uA)
      - 8 to 12
@@ -186,84 +188,84 @@ The lowest bandwidth is 2.82 MHz and the lowest phase margin 63.7 degrees (B, mi
    * - amplifier
      - loop: UGBW, input 0.5 V (MHz)
      - at least 2
-     - 3.41
-     - 4.03
-     - 4.91
-     - 4.12
-     - 3.35
-     - 2.85
+     - 3.10
+     - 3.51
+     - 4.28
+     - 3.52
+     - 3.08
+     - 2.57
    * - 
      - loop: UGBW, input vdd - 0.5 V (MHz)
      - at least 2
-     - 3.49
-     - 4.03
-     - 5.15
-     - 4.03
-     - 3.47
-     - 2.82
+     - 3.42
+     - 3.63
+     - 4.85
+     - 3.61
+     - 3.42
+     - 2.65
    * - 
      - loop: phase margin, mid-supply (deg)
      - at least 55
-     - 73.82
-     - 63.70
-     - 64.93
-     - 64.19
-     - 72.24
-     - 71.05
+     - 72.23
+     - 63.71
+     - 63.91
+     - 64.51
+     - 70.38
+     - 70.10
    * - 
      - loop: gain margin, lowest of the three inputs (dB)
      - at least 10
-     - 15.62
-     - 15.56
-     - 14.38
-     - 13.36
-     - 15.77
-     - 15.97
+     - 13.07
+     - 13.20
+     - 13.13
+     - 12.99
+     - 13.49
+     - 13.38
    * - 
      - loop: phase at 1 Hz, mid-supply (deg)
      - -90 to 90
-     - -0.273
-     - -0.0266
-     - -0.0877
-     - -0.0461
-     - -0.142
-     - -0.0541
+     - -0.438
+     - -0.0620
+     - -0.164
+     - -0.0885
+     - -0.297
+     - -0.124
    * - 
      - step_normal: overshoot, worst of the three steps (%)
      - at most 10
-     - 0.238
-     - 4.34
-     - 1.98
-     - 4.12
-     - 5.86
-     - 3.33
+     - 1.38
+     - 4.63
+     - 2.50
+     - 3.62
+     - 8.73
+     - 4.59
    * - 
      - step_normal: settling, worst of the three steps (us)
      - at most 2
-     - 0.28
-     - 0.42
-     - 0.42
-     - 0.475
-     - 0.265
-     - 0.275
+     - 0.335
+     - 0.44
+     - 0.405
+     - 0.48
+     - 0.315
+     - 0.315
    * - 
      - step_p_only: overshoot, PMOS-only mode (%)
      - at most 10
-     - 6.5e-04
-     - 0.0324
-     - 0.00963
-     - 0.0138
+     - 5.3e-04
+     - 0.0156
+     - 0.00614
+     - 0.00514
      - 0.00131
-     - 0.00214
+     - 0.00131
    * - 
      - step_p_only: settling, PMOS-only mode (us)
      - at most 2
-     - 0.325
-     - 0.255
-     - 0.23
-     - 0.25
-     - 0.325
-     - 0.365
+     - 0.395
+     - 0.335
+     - 0.30
+     - 0.335
+     - 0.40
+     - 0.45
 
 Misses met on the way
 ---------------------

@@ -256,6 +256,8 @@ def project_deck(bench, header, top, parameters=""):
     body, count = re.subn(r"(?m)^\.include cells/courail\.spice$", lambda match: top, body)
     if count != 1:
         raise SimulationError(f"benches/{bench}.sp no longer includes cells/courail.spice once")
+    # signoff puts the project's root for $ROOT (the test-mode benches' register); a copy run here must too
+    body = body.replace("$ROOT", str(ROOT))
     return f"{title}\n.include {header}\n{parameters}\n{body}"
 
 

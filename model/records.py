@@ -191,6 +191,9 @@ def main():
                 prepare(folder, osdi=side == "model")
                 log = simulate(folder, f"{name}_{side}", project_deck(name, header, cell, ".param input_side=0"))
                 found[side] = figures(log, wanted)
+                # a test-mode bench whose register never loaded the mode prints its fail values, not figures
+                if "mode_loaded" in log and figures(log, ["mode_loaded"])["mode_loaded"] != 1:
+                    raise MeasurementError(f"{name}, {side}: the mode never loaded")
             for figure in wanted:
                 table.write(f"{name},{figure},{found['model'][figure]:.6g},{found['transistors'][figure]:.6g}\n")
                 print(f"{name}_{figure}_model = {found['model'][figure]:.6g}")

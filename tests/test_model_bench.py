@@ -220,6 +220,12 @@ def test_loop_deck_keeps_the_bench_and_writes_the_gain():
     assert "cload out mid 20p" in deck and "rload out mid 10k" in deck
 
 
+def test_test_mode_deck_finds_the_register_from_the_root():
+    deck = bench.project_deck("step_n_only", "header.spice", "* top cell", ".param input_side=0")
+    assert "$ROOT" not in deck
+    assert f'sim_args=["{bench.ROOT}/build/logic/step_n_only.vvp"]' in deck
+
+
 def test_figure_named_error_is_no_error_line(tmp_path):
     bench.prepare(tmp_path, osdi=False)
     log = bench.simulate(tmp_path, "named", "named\nv1 a 0 2\nr1 a 0 1k\n.control\nop\nlet error_span_mv = v(a)\n"

@@ -19,45 +19,45 @@ def row_min(pair):
 
 @pytest.mark.parametrize("pair", PAIRS)
 def test_known_transconductance(tmp_path, pair):
-    """300 uS reads 300 uS and meets the row."""
-    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="300u"))
+    """400 uS reads 400 uS and meets the row."""
+    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="400u"))
     assert code == 0
-    assert values == [pytest.approx(300, rel=1e-3)]
+    assert values == [pytest.approx(400, rel=1e-3)]
     assert values[0] >= row_min(pair)
 
 
 @pytest.mark.parametrize("pair", PAIRS)
 def test_half_transconductance_fails(tmp_path, pair):
-    """150 uS reads 150 uS, below the row."""
-    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="150u"))
+    """200 uS reads 200 uS, below the row."""
+    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="200u"))
     assert code == 0
-    assert values == [pytest.approx(150, rel=1e-3)]
+    assert values == [pytest.approx(200, rel=1e-3)]
     assert values[0] < row_min(pair)
 
 
 @pytest.mark.parametrize("pair", PAIRS)
 def test_read_at_the_pins(tmp_path, pair):
-    """A 200 Ohm input resistance takes a third of the drive across the 50 Ohm sources, and Gm still reads 300 uS."""
-    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="300u", dut_rin="200"))
+    """A 200 Ohm input resistance takes a third of the drive across the 50 Ohm sources, and Gm still reads 400 uS."""
+    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="400u", dut_rin="200"))
     assert code == 0
-    assert values == [pytest.approx(300, rel=1e-3)]
+    assert values == [pytest.approx(400, rel=1e-3)]
 
 
 @pytest.mark.parametrize("pair", PAIRS)
 def test_swapped_outputs_fail(tmp_path, pair):
     """With the two folding nodes exchanged Gm reads negative and fails the row."""
-    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="-300u"))
+    code, values = gm(tmp_path, pair, stand_in(pair, dut_gm="-400u"))
     assert code == 0
-    assert values == [pytest.approx(-300, rel=1e-3)]
+    assert values == [pytest.approx(-400, rel=1e-3)]
     assert values[0] < row_min(pair)
 
 
 @pytest.mark.parametrize("pair", PAIRS)
 def test_missing_output_fails(tmp_path, pair):
     """With the b folding node open only half the signal current is seen, and the row fails."""
-    code, values = gm(tmp_path, pair, stand_in(pair, drop="bfold_b", dut_gm="300u"))
+    code, values = gm(tmp_path, pair, stand_in(pair, drop="bfold_b", dut_gm="400u"))
     assert code == 0
-    assert values == [pytest.approx(150, rel=1e-3)]
+    assert values == [pytest.approx(200, rel=1e-3)]
     assert values[0] < row_min(pair)
 
 

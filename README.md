@@ -88,9 +88,10 @@ an LVS match, and one row on the block alone on its extracted netlist), each SIG
 ![summing_stage](doc/layout/summing_stage.png)
 
 Each block's shortest bench was run at the crossings of the specification's ranges outside CI (`make
-crossings`, commit 9ca5c49, `doc/crossings.rst`), and every figure meets its row there. The thinnest margins
-are the NMOS cascode's Vds at fast transistors with high passives, 125 C (152.2 mV against 140.1), and the
-output quiescent current's spread at the same crossing, -40 C (27.0 % against 30).
+crossings`, commit c297d2f, `doc/crossings.rst`), and every figure meets its row there. The thinnest margins
+are the NMOS cascode's Vds at fast transistors with high passives, 125 C (152.2 mV against 140.1), the output
+quiescent current's spread at the same crossing, -40 C (26.8 % against 30), and the normal-mode overshoot there
+(8.7 % against 10).
 
 Run 9 caught all four planted faults, in 71 s beside the 846 s of the amplifier's rows: the reference diode left
 open (bias monitor current), one Miller capacitor built from a single MIM unit (high step overshoot), the top
@@ -117,7 +118,7 @@ make offset-breakdown  # the normal-mode offset's sigma by device at typical on 
 make crossings    # each block's shortest bench at the crossings of the specification's ranges, outside CI
 make model        # the Verilog-A model, compiled with OpenVAF into build/model/courail.osdi
 make model-records  # long records of the model at typical into build/model/records, outside CI
-make datasheet-curves  # the datasheet's curves at typical and at the worst corners, outside CI, with $PYTHON_EXE (it needs matplotlib)
+make datasheet-curves  # the datasheet's curves, outside CI, with $PYTHON_EXE (it needs matplotlib)
 make datasheet-rows RUN="..."  # the datasheet's table of rows from the last signoff runs, outside CI
 ```
 

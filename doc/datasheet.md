@@ -290,13 +290,14 @@ as the amplifier. It holds each pair's transconductance, offset and share over t
 modes, two poles, slew and white and flicker noise. The model bench sets it at each corner from block
 simulations and compares its unity-gain bandwidth at mid-supply with the transistors' (row model_agreement in
 the table above). The model's equations, its parameters per corner and its long records are in the model
-document. Its known differences from the transistors are these: its steps settle 30 to 60 % faster and do not
-overshoot, and its input noise is 32 % low at 10 kHz, because it carries only the input blocks' noise.
+document. Its known differences from the transistors are these: its normal-mode steps settle 14 to 25 % faster
+and its test-mode steps 4 to 30 % slower, its steps overshoot by 0.5 % at most (5.2 % on the transistors), and
+its input noise is 31 % low at 10 kHz, because it carries only the input blocks' noise.
 
-The long records of `make model-records` at typical on commit 59bf7cc gave a DC error span of 0.255 mV from
-0.2 V to 4.8 V in 1 mV steps (with 1.69 mV at each rail from the model's default rail clamp), input noise of
-158 nV/rtHz at 10 Hz and 8.85 nV/rtHz at 10 kHz at mid-supply, and settling within 0.48 us for every step of
-a 100 us sequence through the three modes.
+The long records of `make model-records` at typical on commit c297d2f gave a DC error span of 0.436 mV from
+0.2 V to 4.8 V in 1 mV steps (with 3.4 to 3.6 mV at the rails from the model's default rail clamp), input
+noise of 110 nV/rtHz at 10 Hz and 6.97 nV/rtHz at 10 kHz at mid-supply, and settling within 0.62 us for every
+step of a 100 us sequence through the three modes.
 
 ## Layout
 

@@ -61,34 +61,35 @@ parameter is taken from either loop.
 ## Agreement with the transistors
 
 Figures of `signoff sim --out build/signoff/model-CORNER signoff/courail.toml model --corner CORNER` on commit
-59bf7cc, for typical, slow and fast (the row's own conditions, -40 C and 125 C). One corner's two runs took
-14 s of wall time.
+c297d2f (2026-12-24), for typical, slow and fast (the row's own conditions, -40 C and 125 C), with the core
+extracted.
 
 | Figure | typical, -40 C | typical, 125 C | slow, -40 C | slow, 125 C | fast, -40 C | fast, 125 C |
 |---|---|---|---|---|---|---|
-| NMOS pair Gm at vdd/2 (uS) | 375.8 | 299.8 | 337.2 | 272.6 | 426.0 | 334.2 |
-| PMOS pair Gm at vdd/2 (uS) | 370.6 | 313.7 | 342.9 | 291.1 | 407.7 | 342.6 |
-| NMOS pair half on (V) | 1.19 | 1.03 | 1.25 | 1.10 | 1.12 | 0.95 |
-| PMOS pair half off (V) | 3.86 | 4.14 | 3.33 | 3.61 | 4.40 | 4.68 |
-| Miller capacitance (pF) | 14.83 | 14.83 | 16.62 | 16.62 | 13.12 | 13.12 |
-| Output stage gm (mS) | 5.50 | 3.82 | 3.83 | 2.89 | 7.62 | 4.97 |
-| Second pole, gm_out over 20 pF (MHz) | 43.4 | 30.1 | 30.1 | 22.8 | 60.0 | 39.2 |
-| DC gain (dB) | 96.2 | 85.4 | 94.9 | 85.0 | 95.2 | 84.0 |
-| Slew rate (V/us) | 13.8 | 14.2 | 12.1 | 12.4 | 15.9 | 16.3 |
-| NMOS pair input noise at 10 kHz (nV/rtHz) | 14.9 | 20.2 | 15.3 | 20.6 | 14.4 | 19.6 |
-| PMOS pair input noise at 10 kHz (nV/rtHz) | 8.4 | 11.4 | 8.4 | 11.6 | 8.0 | 10.9 |
-| UGBW, transistors (MHz) | 7.515 | 6.054 | 6.266 | 5.128 | 9.249 | 7.315 |
-| UGBW, model (MHz) | 7.654 | 6.205 | 6.183 | 5.061 | 9.686 | 7.755 |
-| UGBW error (%), limit 10 | 1.85 | 2.49 | 1.33 | 1.31 | 4.73 | 6.01 |
-| Phase margin, transistors (deg) | 69.2 | 66.3 | 72.9 | 70.0 | 65.4 | 62.5 |
-| Phase margin, model (deg) | 72.5 | 69.7 | 68.8 | 67.2 | 74.6 | 71.3 |
+| NMOS pair Gm at vdd/2 (uS) | 546.7 | 414.4 | 497.3 | 382.6 | 609.0 | 453.1 |
+| PMOS pair Gm at vdd/2 (uS) | 488.3 | 403.7 | 459.9 | 381.2 | 527.1 | 432.7 |
+| NMOS pair half on (V) | 1.21 | 1.05 | 1.28 | 1.12 | 1.14 | 0.97 |
+| PMOS pair half off (V) | 3.85 | 4.12 | 3.32 | 3.60 | 4.39 | 4.66 |
+| Miller capacitance (pF) | 21.82 | 21.82 | 24.48 | 24.48 | 19.29 | 19.29 |
+| Output stage gm (mS) | 3.83 | 2.85 | 2.68 | 2.16 | 5.38 | 3.79 |
+| Second pole, gm_out over 20 pF (MHz) | 30.2 | 22.5 | 21.1 | 17.0 | 42.4 | 29.9 |
+| DC gain (dB) | 88.8 | 80.9 | 88.9 | 80.2 | 89.3 | 82.2 |
+| Slew rate (V/us) | 9.4 | 9.7 | 8.3 | 8.5 | 10.9 | 11.1 |
+| NMOS pair input noise at 10 kHz (nV/rtHz) | 10.5 | 14.7 | 10.8 | 15.1 | 10.1 | 14.2 |
+| PMOS pair input noise at 10 kHz (nV/rtHz) | 7.3 | 9.9 | 7.2 | 9.9 | 7.1 | 9.6 |
+| UGBW, transistors (MHz) | 6.923 | 5.520 | 5.814 | 4.670 | 8.493 | 6.717 |
+| UGBW, model (MHz) | 7.253 | 5.668 | 6.000 | 4.729 | 8.995 | 6.935 |
+| UGBW error (%), limit 10 | 4.76 | 2.67 | 3.20 | 1.27 | 5.91 | 3.24 |
+| Phase margin, transistors (deg) | 67.3 | 67.4 | 69.8 | 69.8 | 65.1 | 65.3 |
+| Phase margin, model (deg) | 62.1 | 60.9 | 55.5 | 56.4 | 66.6 | 64.6 |
 
-The pairs' systematic offsets are below 0.02 mV. The bench was not run with mismatch samples, because the row
+The pairs' systematic offsets are below 0.16 mV. The bench was not run with mismatch samples, because the row
 has none.
 
 The error is largest at fast, where the crossing is highest. We expect the poles that the model leaves out
-(the folding nodes and the class-AB control) to matter most there, but no run has separated them. The model's phase margin is not judged, and it
-differs from the transistors' by up to 9 degrees.
+(the folding nodes and the class-AB control) to matter most there, but no run has separated them. The model's
+phase margin is not judged; it lies up to 14 degrees below the transistors' at slow and within 7 degrees at
+typical and fast.
 
 Note that the pairs' turning points from the block sweeps lie further apart than the first-cut estimate of
 the architecture (NMOS on near 1.7 V and PMOS off near 2.8 V at slow, cold). At slow, -40 C the NMOS pair
@@ -98,13 +99,13 @@ reaches half its Gm at 1.25 V and the PMOS pair falls to half at 3.33 V, so the 
 
 `make model-records` runs `model/records.py` through `model/records.toml` at typical (5 V, 27 C). It sets the
 model with the same block simulations as the bench and writes its results into `build/model/records/`. The
-figures below come from that command on commit 59bf7cc, which took 38 s.
+figures below come from that command on commit c297d2f (2026-12-24), with the core extracted.
 
 | Record | File | Result |
 |---|---|---|
-| DC error, input 0 to 5 V in 1 mV steps (5001 points) | dc_error.csv | span 0.255 mV from 0.2 V to 4.8 V, +1.69 mV at 0 V and -1.69 mV at 5 V |
-| Input noise, 1 Hz to 1 MHz, input at mid-supply | noise.csv | 500 nV/rtHz at 1 Hz, 158 at 10 Hz, 8.85 at 10 kHz |
-| Step sequence through the three modes, 100 us | steps.csv, steps_settling.csv | every 1 V and 2 V step settles to 1 mV within 0.14 us (normal), 0.34 us (NMOS-only) and 0.48 us (PMOS-only, the 2 V step), overshoot below 0.01 % |
+| DC error, input 0 to 5 V in 1 mV steps (5001 points) | dc_error.csv | span 0.436 mV from 0.2 V to 4.8 V, +3.62 mV at 0 V and -3.43 mV at 5 V |
+| Input noise, 1 Hz to 1 MHz, input at mid-supply | noise.csv | 348 nV/rtHz at 1 Hz, 110 at 10 Hz, 6.97 at 10 kHz |
+| Step sequence through the three modes, 100 us | steps.csv, steps_settling.csv | every 1 V and 2 V step settles to 1 mV within 0.24 us (normal), 0.40 us (NMOS-only) and 0.62 us (PMOS-only, the 2 V step), overshoot at most 0.45 % |
 
 The sequence holds each level for 10 us: 2, 3, 2 V in normal mode, 3, 4, 3 V in NMOS-only mode, 1, 2, 1 V in
 PMOS-only mode (entered with a 2 V fall from 3 V), then 2.5 V in normal mode. The mode inputs switch with the
@@ -115,56 +116,46 @@ The same command runs the project's own benches at typical on the model and on t
 
 | Bench and figure | Model | Transistors |
 |---|---|---|
-| step_normal, rising settle (us) | 0.130 | 0.195 |
-| step_normal, falling settle (us) | 0.130 | 0.230 |
-| step_normal, overshoot (%) | 0.0002 | 2.89 |
-| step_n_only, rising settle (us) | 0.330 | 0.230 |
-| step_n_only, falling settle (us) | 0.330 | 0.535 |
-| step_n_only, overshoot (%) | 0.0000 | 4.96 |
-| step_p_only, rising settle (us) | 0.325 | 0.305 |
-| step_p_only, falling settle (us) | 0.325 | 0.480 |
-| step_p_only, overshoot (%) | 0.0000 | 0.70 |
-| dc_sweep, error span (mV) | 0.260 | 0.274 |
-| noise at mid-supply, 10 kHz (nV/rtHz) | 8.85 | 13.06 |
-| noise at mid-supply, 10 Hz (nV/rtHz) | 158 | 196 |
+| step_normal, rising settle (us) | 0.180 | 0.225 |
+| step_normal, falling settle (us) | 0.180 | 0.205 |
+| step_normal, overshoot (%) | 0.53 | 5.18 |
+| step_n_only, rising settle (us) | 0.370 | 0.285 |
+| step_n_only, falling settle (us) | 0.370 | 0.355 |
+| step_n_only, overshoot (%) | 0.0000 | 0.49 |
+| step_p_only, rising settle (us) | 0.390 | 0.370 |
+| step_p_only, falling settle (us) | 0.390 | 0.330 |
+| step_p_only, overshoot (%) | 0.0000 | 0.003 |
+| dc_sweep, error span (mV) | 0.442 | 0.212 |
+| noise at mid-supply, 10 kHz (nV/rtHz) | 6.97 | 10.06 |
+| noise at mid-supply, 10 Hz (nV/rtHz) | 110 | 142 |
+
+The test-mode benches load their mode through the register in Icarus, and the records fail if a mode never
+loads.
 
 ## Known differences
 
 These are misses of the model against the transistors, measured in the records above and not met:
 
-- The model settles at a different pace. In normal mode both steps take 50 to 80 % longer on the
-  transistors (0.195 and 0.230 us against 0.130 us). In the test modes the falling steps take 50 to 60 %
-  longer on the transistors, while the NMOS-only rising step is 43 % slower on the model. The model's slew
-  comes from the pairs' tail currents alone and is the same both ways. These records were made on the circuit
-  whose top summing sources gave 70 uA (20 uA in PMOS-only mode), which limited a falling step there; the
-  sources now give 110 uA (60 uA), and the records have not been remade since.
-- The model's steps do not overshoot, since it has only two poles. Its phase margin is 3.3 deg above the
-  transistors' at typical, up to 9 deg above at fast and up to 4 deg below at slow.
-- The model's input noise is 32 % low at 10 kHz and 19 % low at 10 Hz, because it carries only the noise of
-  the input blocks. The summing stage's sources and mirror, which the noise budget puts at 14 nV/rtHz, are not
-  in it.
-- The DC error near the rails (1.7 mV at 0 V and at vdd) comes from the model's default rail clamp, which no
-  block simulation sets.
+- The model settles at a different pace. In normal mode both steps take 14 to 25 % longer on the transistors
+  (0.205 and 0.225 us against 0.180 us). In the test modes the model is 4 to 30 % slower, and its rising and
+  falling steps take the same time, since its slew comes from the pairs' tail currents alone and is the same
+  both ways.
+- The model's steps overshoot by 0.5 % at most, against 5.2 % on the transistors in normal mode, since it has
+  only two poles. Its phase margin is 5 to 7 degrees below the transistors' at typical, up to 14 below at slow
+  and within 2 at fast.
+- The model's input noise is 31 % low at 10 kHz and 23 % low at 10 Hz, because it carries only the noise of
+  the input blocks. The summing stage's mirror, sources and degeneration resistors, which give from two fifths
+  to more than two thirds of the noise where one pair works alone (note "What the noise contributions
+  showed"), are not in it.
+- The model's DC error span is twice the transistors' (0.44 against 0.21 mV), and near the rails (3.6 mV at
+  0 V and 3.4 mV at vdd) it comes from the model's default rail clamp, which no block simulation sets.
 
 ## Planted fault
 
-`tests/faults/single_unit_miller_cap.patch` builds CCn in output_stage from one MIM unit instead of three. Its
-`[[fault]]` entry fails `spec:phase_margin`. In signoff's own fault run (`signoff run -j 2 --out
-build/signoff/faults-only signoff/courail.toml --only faults` on commit ab1c002) the patched copy gave
-51.50 deg at fast, mid-supply, 125 C against the row's 55, the only case of 18 below it. The clean netlist
-gives 62.5 deg at the same place (the model bench's transistor loop on commit 59bf7cc). That run was stopped before its clean pass of the whole specification ended, so
-the faults check printed no verdict.
-
-The model bench run once on a patched copy of commit ab1c002 (`signoff sim ... model --corner fast`) read the
-smaller capacitor:
-
-| Figure, fast | Clean | CCn from one unit |
-|---|---|---|
-| miller_pf, -40 C and 125 C | 13.12 | 8.75 |
-| UGBW, transistors (MHz), 125 C | 7.32 | 13.14 |
-| UGBW, model (MHz), 125 C | 7.75 | 11.36 |
-| ugbw_error_pct, 125 C | 6.01 | 13.57 |
-
-With the capacitors unequal the model's summed Miller capacitance no longer predicts the crossing, so the
-model bench fails its own row on the patched copy as well. That run shows the model's limit, and the fault's
-entry names the phase margin row, which fails for the circuit itself.
+`tests/faults/single_unit_miller_cap.patch` builds CCn in output_stage from one MIM unit instead of six. Its
+`[[fault]]` entry fails `spec:overshoot_normal_high`: in run 9 (`signoff run signoff/courail.toml` on commit
+c297d2f) the patched copy gave 29.6 % at fast, 125 C against the row's 10 (5.6 % on the clean circuit). The
+model bench has not been run on the patched copy of the present circuit. On an earlier circuit (commit
+ab1c002, four units a capacitor and CCn from one) it read the smaller capacitor (8.75 against 13.12 pF at fast)
+and its UGBW error rose from 6.0 to 13.6 %: with the capacitors unequal, the model's summed Miller capacitance no
+longer predicts the crossing, so the model bench fails its own row on such a copy as well.

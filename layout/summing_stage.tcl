@@ -185,17 +185,18 @@ proc short_resistor {x y length} {
     rect metal1 [expr {$x + 0.3}] [expr {$y + 0.975}] [expr {$x + $length - 0.3}] [expr {$y + 1.875}]
 }
 
-# D A B D resistors of 2.85 um, turned, one above the other, each with one end tied across to tie_x, the
-# dummies shorted: returns k and the y of resistor k for k = 0 to 3
+# D A B B A D resistors of 2.85 um, turned, one above the other, each with one end tied across to tie_x, the
+# dummies shorted: each side is two units in parallel with a common centroid. Returns k and the y of resistor k
+# for k = 0 to 5.
 proc resistor_row {prefix x y l length tie_x} {
     set pitch [expr {2.85 + 1.0}]
-    set names [list ${prefix}_dummy_1 ${prefix}a ${prefix}b ${prefix}_dummy_2]
+    set names [list ${prefix}_dummy_1 ${prefix}a1 ${prefix}b1 ${prefix}b2 ${prefix}a2 ${prefix}_dummy_2]
     set positions {}
-    for {set k 0} {$k < 4} {incr k} {
+    for {set k 0} {$k < 6} {incr k} {
         set at [expr {$y + $k*$pitch}]
         place_turned [lindex $names $k] res_high_po_2p85 $x $at l $l guard 0
         rect metal1 $tie_x [expr {$at + 0.4}] [expr {$x + 1.6}] [expr {$at + 2.45}]
-        if {$k == 0 || $k == 3} {
+        if {$k == 0 || $k == 5} {
             short_resistor $x $at $length
         }
         lappend positions $k $at
@@ -203,9 +204,9 @@ proc resistor_row {prefix x y l length tie_x} {
     return $positions
 }
 
-# A resistor row is 14.4 um high, and each unit is drawn at its schematic length: the generator draws the body
+# A resistor row is 22.1 um high, and each unit is drawn at its schematic length: the generator draws the body
 # 0.16 um shorter and extraction adds it back, and a 2.16 um head at each end makes the outline.
-set resistor_row_height [expr {3*(2.85 + 1.0) + 2.85}]
+set resistor_row_height [expr {5*(2.85 + 1.0) + 2.85}]
 proc resistor_length {l} {
     return [expr {$l - 0.16 + 2*2.16}]
 }
@@ -246,8 +247,8 @@ foreach row {1 2} first {A B} {
     }
 }
 
-# Rd4: D A B D, whole resistors laid flat and stacked, vss ends to the ring
-set rd4_l 17.07
+# Rd4: D A B B A D, whole resistors laid flat and stacked, vss ends to the ring
+set rd4_l 35.4
 set rd4_length [resistor_length $rd4_l]
 set rd4_x 0.2
 set rd4_y [expr {$tap2_y + $ring_width + 0.8}]
@@ -299,9 +300,12 @@ set gate1 [gate_stack $float_bot_x $row1_y $m4_w n]
 gate_stack $float_bot_x $row2_y $m4_w n
 trunk $float_bot_x [expr {$gate1 - 0.3}] [expr {$float_bot_y + 0.6}] [list [expr {$float_bot_y + 0.3}]]
 
-set head_a [expr {$rd4_at(1) + 1.425}]
-set head_b [expr {$rd4_at(2) + 1.425}]
+# the a units are the first and fourth resistors of the row, the b units the second and third
+set head_a [expr {$rd4_at(4) + 1.425}]
+set head_b [expr {$rd4_at(3) + 1.425}]
+stack $sb_a_x [expr {$rd4_at(1) + 1.425}]
 stack $sb_a_x $head_a
+stack $sb_b_x [expr {$rd4_at(2) + 1.425}]
 stack $sb_b_x $head_b
 trunk $sb_a_x $strap_y(sb_a,1) [expr {$head_a + 0.3}] \
     [list [expr {$strap_y(sb_a,1) + 0.3}] [expr {$strap_y(sb_a,2) + 0.3}]]
@@ -311,8 +315,8 @@ trunk $sb_b_x $strap_y(sb_b,1) [expr {$head_b + 0.3}] \
 # the n-well starts 2 um above the NMOS band
 set well_bottom [expr {max([gate_y $small_n_y $m6_w n] + 0.23, $rd4_y + $resistor_row_height) + 2.0}]
 
-# Rd3: D A B D over the n-well, as Rd4, vdd ends to the n-well ring
-set rd3_l 25.84
+# Rd3: D A B B A D over the n-well, as Rd4, vdd ends to the n-well ring
+set rd3_l 52.94
 set rd3_length [resistor_length $rd3_l]
 set rd3_x $content_left
 set rd3_y [expr {$well_bottom + 2.3}]
@@ -383,10 +387,13 @@ trunk $fold_top_a_x $fold_top_a_y [expr {$m3_fold_a(2) + 0.6}] \
     [list [expr {$fold_top_a_y + 0.3}] [expr {$m3_fold_a(1) + 0.3}] [expr {$m3_fold_a(2) + 0.3}]]
 trunk $fold_top_b_x $fold_top_b_y [expr {$m3_fold_b(2) + 0.6}] \
     [list [expr {$fold_top_b_y + 0.3}] [expr {$m3_fold_b(1) + 0.3}] [expr {$m3_fold_b(2) + 0.3}]]
+# trunks start at the lower unit of each side and take the upper one on the way
 set head_a [expr {$rd3_at(1) + 1.425}]
 set head_b [expr {$rd3_at(2) + 1.425}]
 stack $st_a_x $head_a
+stack $st_a_x [expr {$rd3_at(4) + 1.425}]
 stack $st_b_x $head_b
+stack $st_b_x [expr {$rd3_at(3) + 1.425}]
 trunk $st_a_x [expr {$head_a - 0.3}] [expr {$st_a_strap(2) + 0.6}] \
     [list [expr {$st_a_strap(1) + 0.3}] [expr {$st_a_strap(2) + 0.3}]]
 trunk $st_b_x [expr {$head_b - 0.3}] [expr {$st_b_strap(2) + 0.6}] \

@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 860 -200 0 0 {name=l17 lab=vbp_cas}
 C {devices/lab_pin.sym} 900 -170 2 0 {name=l18 lab=vbp_cas}
 C {devices/lab_pin.sym} 900 -200 2 0 {name=l19 lab=vdd}
 T {vbp_cas replica: Rpc is twelve
-units of Rd3, so its drop follows Rd3's,
+units of Rd3's value, so its drop follows,
 and MPc, at L of M5b and 5 times its
 density, adds M3's Vdsat over M5b's Vgs} 1030 -355 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 300 0 0 {name=MN2 L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -60,8 +60,8 @@ C {devices/lab_pin.sym} 1300 180 0 0 {name=l29 lab=vbn_cas}
 C {devices/lab_pin.sym} 1340 210 2 0 {name=l30 lab=nc_s}
 C {devices/lab_pin.sym} 1340 180 2 0 {name=l31 lab=vss}
 T {vbn_cas replica at 40 uA: four
-strings of eleven Rd4 units give Rd4's
-drop at 110 uA, and MNc, at L of M6b and
+strings of eleven units of Rd4's value
+give its drop at 110 uA, and MNc, at L of M6b and
 15 times its density, adds M4's Vdsat
 over M6b's Vgs; 40 uA gives MNc the area
 that keeps its flicker noise off the
@@ -128,7 +128,7 @@ C {devices/lab_pin.sym} 3060 -200 0 0 {name=l79 lab=vbp}
 C {devices/lab_pin.sym} 3100 -170 2 0 {name=l80 lab=vbp}
 C {devices/lab_pin.sym} 3100 -200 2 0 {name=l81 lab=vdd}
 T {1/8 replica of the top summing
-source, Rvbp eight units of Rd3,
+source, Rvbp eight units of Rd3's value,
 13.75 uA sets 110 uA there} 3230 -355 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3080 150 0 0 {name=MNk3 L=1 W=7.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3100 120 2 0 {name=l82 lab=vbp}

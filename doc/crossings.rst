@@ -48,11 +48,11 @@ operating_point, the whole amplifier through loop and the steps.
 Results
 -------
 
-Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit c297d2f,
-2026-12-24, with the drawn core extracted, on the sizes of the flicker-noise work (the previous run, on
+Every figure meets its row at every crossing. The figures come from ``make crossings`` on commit bacce5a,
+2026-12-24, with the drawn core extracted, on the sizes of the flicker-noise and offset work (the previous run, on
 commit 9ca5c49, met every row as well). The operating-point bench also judges the two cascode
 headroom rows there, because the cascodes once missed them at D, 125 C. The thinnest margins are the NMOS
-cascode's Vds at D, 125 C (152.2 mV against 140.1), the output quiescent current's spread at D, -40 C (26.8 %
+cascode's Vds at D, 125 C (152.3 mV against 140.1), the output quiescent current's spread at D, -40 C (26.8 %
 against 30) and the normal-mode overshoot at D, -40 C (8.7 % against 10, the rising 2 to 3 V step). The lowest
 bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 degrees (B, mid-supply).
 
@@ -75,7 +75,7 @@ bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 d
      - 439.8
      - 587.2
      - 438.6
-     - 514.6
+     - 514.5
      - 394.7
    * - input_p
      - input_p_gm: Gm (uS)
@@ -89,12 +89,12 @@ bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 d
    * - summing_stage
      - summing_stage_bias: output-branch current (uA)
      - 45.1 to 78.7
-     - 57.31
-     - 56.37
-     - 56.45
-     - 56.55
-     - 57.14
-     - 57.19
+     - 57.33
+     - 56.31
+     - 56.54
+     - 56.50
+     - 57.16
+     - 57.07
    * - class_ab, output_stage
      - operating_point: PMOS cascode Vds (mV)
      - at least 172.5
@@ -109,37 +109,37 @@ bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 d
      - at least 140.1
      - 433.9
      - 228.0
-     - 542.9
+     - 542.8
      - 268.8
      - 416.0
-     - 152.2
+     - 152.3
    * - 
      - operating_point: output NMOS current, mid-supply (uA)
      - 50 to 400
      - 116.6
-     - 116.3
-     - 68.75
-     - 89.08
-     - 160.9
-     - 176.3
+     - 116.4
+     - 68.63
+     - 89.17
+     - 160.8
+     - 176.7
    * - 
      - operating_point: quiescent change over the input range (%)
      - at most 30
-     - 11.46
+     - 11.45
      - 2.75
-     - 6.32
+     - 6.34
      - 6.50
-     - 26.77
-     - 11.44
+     - 26.76
+     - 11.48
    * - 
      - operating_point: quiescent change in the test modes (%)
      - at most 30
-     - 2.43
-     - 1.46
-     - 3.59
+     - 2.45
+     - 1.41
+     - 3.67
      - 0.42
-     - 5.99
-     - 1.04
+     - 6.01
+     - 1.05
    * - level_shifter
      - level_shifter: rise delay (ns)
      - at most 100
@@ -163,19 +163,19 @@ bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 d
      - at most 1
      - 0.00232
      - 0.0254
-     - 0.00256
+     - 0.00254
      - 0.0233
-     - 0.00176
+     - 0.00177
      - 0.0240
    * - 
      - mode_check: output error in a test mode (mV)
      - at most 10
      - 0.167
-     - 0.541
+     - 0.542
      - 0.182
      - 0.318
      - 0.309
-     - 0.607
+     - 0.608
    * - bias_tree
      - bias_monitor: ibias_out current (uA)
      - 8 to 12
@@ -208,37 +208,37 @@ bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 d
      - at least 55
      - 72.23
      - 63.71
-     - 63.91
+     - 63.92
      - 64.51
      - 70.38
-     - 70.10
+     - 70.09
    * - 
      - loop: gain margin, lowest of the three inputs (dB)
      - at least 10
-     - 13.07
+     - 13.09
      - 13.20
-     - 13.13
+     - 13.16
      - 12.99
-     - 13.49
+     - 13.51
      - 13.38
    * - 
      - loop: phase at 1 Hz, mid-supply (deg)
      - -90 to 90
      - -0.438
-     - -0.0620
+     - -0.0621
      - -0.164
-     - -0.0885
+     - -0.0887
      - -0.297
-     - -0.124
+     - -0.125
    * - 
      - step_normal: overshoot, worst of the three steps (%)
      - at most 10
      - 1.38
-     - 4.63
-     - 2.50
-     - 3.62
-     - 8.73
-     - 4.59
+     - 4.67
+     - 2.45
+     - 3.52
+     - 8.71
+     - 4.62
    * - 
      - step_normal: settling, worst of the three steps (us)
      - at most 2
@@ -251,12 +251,12 @@ bandwidth is 2.57 MHz (D, 125 C, input 0.5 V) and the lowest phase margin 63.7 d
    * - 
      - step_p_only: overshoot, PMOS-only mode (%)
      - at most 10
-     - 5.3e-04
-     - 0.0156
-     - 0.00614
-     - 0.00514
-     - 0.00131
-     - 0.00131
+     - 4.7e-04
+     - 0.0157
+     - 0.00634
+     - 0.00510
+     - 0.00133
+     - 0.00133
    * - 
      - step_p_only: settling, PMOS-only mode (us)
      - at most 2

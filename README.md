@@ -19,7 +19,7 @@ production tester turn off either pair and bring the bias current out to a pin.
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/courail.toml` on commit c297d2f, 2026-12-24 (run 9),
+The figures below come from the whole `signoff run signoff/courail.toml` on commit bacce5a, 2026-12-24 (run 10),
 which ended SIGNOFF PASS. In that run the core (input_n, input_p and summing_stage) is simulated from its extracted
 layout (capacitance only) and the other five leaves from their schematics, so every transistor figure is "core
 extracted, other blocks schematic". The worst case is over the typical, slow and fast corners at -40 C and
@@ -35,8 +35,8 @@ margin and source.
 | Settling, NMOS-only mode (mode loaded through the register) | at most 2 us | 0.43 us | slow, 125 C |
 | Settling, PMOS-only mode (mode loaded through the register) | at most 2 us | 0.47 us | slow, 125 C |
 | Input noise at 10 kHz | at most 30 nV/rtHz | 20.5 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
-| Offset sigma, NMOS pair (30 samples) | at most 2.5 mV | 1.20 mV | typical |
-| Offset sigma, PMOS pair (30 samples) | at most 2.5 mV | 1.46 mV | typical |
+| Offset sigma, NMOS pair (30 samples) | at most 2.5 mV | 0.71 mV | typical |
+| Offset sigma, PMOS pair (30 samples) | at most 2.5 mV | 0.92 mV | typical |
 | Quiescent supply current | at most 800 uA | 540 uA | typical, 5 V, 27 C |
 | Tracking error over a rail-to-rail ramp | at most 10 mV | 3.0 mV | slow, 125 C |
 | Start-up in every supply order | at most 20 us | 11.2 us | slow, input 0.5 V above vss, -40 C |
@@ -48,14 +48,14 @@ margin and source.
 | Recovery 5 us after the input leaves a rail, every one of 10 mismatch samples (project row) | at most 1 mV | 0.001 mV | every corner, both rails |
 | Start-up at vdd - 0.5 V, every one of 10 mismatch samples (project row) | at most 20 us | 11.1 us | typical, -40 C |
 | Gain margin (project row) | at least 10 dB | 12.1 dB | fast, input 0.5 V below vdd, 125 C |
-| Overshoot of the normal-mode steps 2 to 3 V, 0.5 to 1.5 V and 3.5 to 4.5 V (project rows) | at most 10 % | 7.2, 6.5 and 5.6 % | typical, -40 C (the first two); fast, 125 C |
-| Settling of the low and high normal-mode steps (project rows) | at most 2 us | 0.37 and 0.69 us | slow, 125 C |
+| Overshoot of the normal-mode steps 2 to 3 V, 0.5 to 1.5 V and 3.5 to 4.5 V (project rows) | at most 10 % | 7.2, 6.5 and 5.7 % | typical, -40 C (the first two); fast, 125 C |
+| Settling of the low and high normal-mode steps (project rows) | at most 2 us | 0.36 and 0.69 us | slow, 125 C |
 | Overshoot of the test-mode steps (project rows) | at most 10 % | 3.4 and 0.03 % | NMOS-only mode, fast, 125 C; PMOS-only mode, fast, -40 C |
-| Normal-mode offset sigma at 0.5 V and vdd - 0.5 V, 30 samples (project rows) | at most 2.5 mV | 1.77 and 1.17 mV | typical |
+| Normal-mode offset sigma at 0.5 V and vdd - 0.5 V, 30 samples (project rows) | at most 2.5 mV | 0.93 and 0.71 mV | typical |
 | Vds of the output-branch PMOS and NMOS cascodes (project rows) | at least 172.5 and 140.1 mV | 273 and 196 mV | slow, 125 C |
 | Loop-gain phase at 1 Hz (project row) | within 90 deg of zero | -0.53 deg | slow, input 0.5 V below vdd, -40 C |
 | Output distance from the rails (stretch) | at most 50 mV | 25.2 mV | fast, 125 C |
-| Input noise at 10 Hz (stretch) | at most 300 nV/rtHz | 281.6 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
+| Input noise at 10 Hz (stretch) | at most 300 nV/rtHz | 281.4 nV/rtHz | slow, input 0.5 V below vdd, 125 C |
 
 No folding node can collapse: the top summing sources carry 110 uA against the 100 uA NMOS tail, and the bottom
 mirror 110 uA at rest, so the output recovers from either rail in every mismatch sample
@@ -68,41 +68,41 @@ keeps it saturated at the bottom of the range (`doc/notes/bottom-mirror-headroom
 Miller units in place of four to hold the bandwidth. The 10 kHz noise went from 28.5 to 20.5 nV/rtHz and the
 10 Hz noise from 424 to 282, under the stretch row's 300. The price is the input capacitance, which more than
 doubles with the input at 0.5 V (4.4 pF at typical, schematic), 2.6 dB of gain margin and input_n's area. The
-normal-mode offset at 0.5 V keeps the least margin of the offset rows (1.77 mV over 30 samples against 2.5);
-two thirds of it come from the summing stage's degeneration resistors (`make offset-breakdown`,
-`doc/notes/offset-by-device.md`). Over 200 samples
-(`make offsets-200` on commit c297d2f, core extracted) the offset sigmas are 1.04 mV (NMOS pair), 1.28 mV (PMOS
-pair), and 1.49 and 1.01 mV in normal mode at 0.5 V and vdd - 0.5 V; with every block from its schematic they are
-1.00, 1.28, 1.51 and 0.98 mV.
+summing stage's degeneration resistors, which made two thirds of the normal-mode offset at 0.5 V (`make
+offset-breakdown`, `doc/notes/offset-by-device.md`), are each two units of twice the length in parallel, at the
+same resistance. Over 200 samples (`make offsets-200` on commit bacce5a, core extracted) the offset sigmas are
+0.74 mV (NMOS pair), 0.90 mV (PMOS pair), and 0.99 and 0.73 mV in normal mode at 0.5 V and vdd - 0.5 V (1.04,
+1.28, 1.49 and 1.01 mV on commit c297d2f, before the resistors were split); with every block from its schematic
+they are 0.77, 0.91, 1.06 and 0.76 mV.
 
 The drawn blocks each pass their own configuration (zero DRC errors in KLayout's deck and Magic's full rules,
-an LVS match, and one row on the block alone on its extracted netlist), each SIGNOFF PASS in run 9.
+an LVS match, and one row on the block alone on its extracted netlist), each SIGNOFF PASS in run 10.
 
 | Block | Area | Own row | Worst, extracted |
 |---|---|---|---|
 | input_n | 19496 um2 | Gm of the pair at least 302 uS | 382.7 uS (slow, 125 C) |
 | input_p | 8059 um2 | Gm of the pair at least 306 uS | 381.4 uS (slow, 125 C) |
-| summing_stage | 14650 um2 | output-branch current 45.1 to 78.7 uA | 56.2 to 57.3 uA (fast, -40 and 125 C) |
+| summing_stage | 16586 um2 | output-branch current 45.1 to 78.7 uA | 56.3 to 57.3 uA (fast, -40 and 125 C) |
 
 ![input_n](doc/layout/input_n.png) ![input_p](doc/layout/input_p.png)
 ![summing_stage](doc/layout/summing_stage.png)
 
 Each block's shortest bench was run at the crossings of the specification's ranges outside CI (`make
-crossings`, commit c297d2f, `doc/crossings.rst`), and every figure meets its row there. The thinnest margins
-are the NMOS cascode's Vds at fast transistors with high passives, 125 C (152.2 mV against 140.1), the output
+crossings`, commit bacce5a, `doc/crossings.rst`), and every figure meets its row there. The thinnest margins
+are the NMOS cascode's Vds at fast transistors with high passives, 125 C (152.3 mV against 140.1), the output
 quiescent current's spread at the same crossing, -40 C (26.8 % against 30), and the normal-mode overshoot there
 (8.7 % against 10).
 
-Run 9 caught all four planted faults, in 71 s beside the 846 s of the amplifier's rows: the reference diode left
-open (bias monitor current), one Miller capacitor built from a single MIM unit (high step overshoot), the top
-summing sources drawn with a quarter of their fingers (low step overshoot, 13.6 % against 10) and a register that
-takes the keys in either order (register bench). The layout fault of input_n is caught in that block's own
-configuration. Every row is met, so `signoff/pending` lists only the parts of the plan not built yet: the layouts
-of the five other leaves, the macro with its LEF, the views and the chopped mode.
+Run 10 caught all four planted faults, in 100 s beside the 976 s of the amplifier's rows: the reference diode
+left open (bias monitor current), one Miller capacitor built from a single MIM unit (high step overshoot, 29.6 %
+against 10), the top summing sources drawn with a quarter of their fingers (low step overshoot, 13.8 %) and a
+register that takes the keys in either order (register bench). The layout fault of input_n is caught in that
+block's own configuration. Every row is met, so `signoff/pending` lists only the parts of the plan not built yet:
+the layouts of the five other leaves, the macro with its LEF, the views and the chopped mode.
 
 The Verilog-A model `model/courail.va` is set at each corner from block simulations by the model bench, and
 its unity-gain bandwidth at mid-supply is within 5.9 % of the transistors' at every corner and temperature
-(run 9). `doc/model.md` has its equations, parameters, long records and known differences. The test-mode
+(run 10). `doc/model.md` has its equations, parameters, long records and known differences. The test-mode
 register `logic/test_mode_register.sv` has a self-checking Icarus bench, a reset test and one OpenROAD flow
 script (`logic/flow/run.sh`). `doc/tester.md` describes the production tester's procedure, and the datasheet
 gives the register map.

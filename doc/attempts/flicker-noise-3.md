@@ -86,3 +86,6 @@ summing_stage from their redrawn layouts, the other blocks from their schematics
 noise at 20.49 nV/rtHz at 10 kHz and 281.6 nV/rtHz at 10 Hz (both at slow, 125 C, input 0.5 V below vdd), the
 lowest unity-gain bandwidth 2.50 MHz, the lowest phase margin 65.1 degrees, the lowest gain margin 12.1 dB and the
 worst normal-mode overshoot 7.2 % (typical, -40 C).
+
+With the summing stage's degeneration resistors then drawn as two units a side for the offset (commit bacce5a,
+run 10), the noise is 20.48 and 281.4 nV/rtHz at the same point.

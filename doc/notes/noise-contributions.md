@@ -2,24 +2,24 @@
 
 After each noise run the sign-off calls `benches/noise_contributors.py`, which groups the bench's per-device
 contributions at 10 Hz and 10 kHz by device (the fingers of an extracted device joined) and writes the
-input-referred table to the run's post.log. These readings are from run 9 (`signoff run signoff/courail.toml` on
-commit c297d2f, 2026-12-24, core extracted, other blocks schematic).
+input-referred table to the run's post.log. Parallel units between the same nets are joined as one. These readings are from run 10
+(`signoff run signoff/courail.toml` on commit bacce5a, 2026-12-24, core extracted, other blocks schematic).
 
 At the worst point of both noise rows (slow, 125 C, input 0.5 V below vdd, only the NMOS pair working):
 
 | Device | 10 Hz (nV/rtHz) | Share | 10 kHz (nV/rtHz) | Share |
 |---|---|---|---|---|
 | M1a, M1b (NMOS pair) | 147.6 each | 55.0 % | 8.49 each | 34.3 % |
-| M4a, M4b (bottom mirror) | 122.8 each | 38.0 % | 6.44 each | 19.7 % |
-| M3a, M3b (top sources) | 41.4 and 41.0 | 4.3 % | 2.37 and 2.35 | 2.6 % |
+| M4a, M4b (bottom mirror) | 122.6 and 122.5 | 37.9 % | 6.43 and 6.42 | 19.7 % |
+| M3a, M3b (top sources) | 41.4 and 40.9 | 4.3 % | 2.37 and 2.35 | 2.6 % |
 | Rsa, Rsb (NMOS pair's source resistors) | 5.8 each | 0.0 % | 5.76 each | 15.8 % |
-| Rd3a, Rd3b, Rd4a, Rd4b (summing stage's degeneration) | 5.2 each | 0.0 % | 5.21 to 5.24 | 26.0 % |
-| Total | 281.6 | | 20.49 | |
+| Rd3a, Rd3b, Rd4a, Rd4b (summing stage's degeneration, two units each) | 5.2 each | 0.0 % | 5.20 to 5.24 | 26.0 % |
+| Total | 281.4 | | 20.48 | |
 
-With the input at 0.5 V (slow, 125 C, only the PMOS pair working) the bottom mirror leads at 10 Hz with 62.7 %
-of 240.3 nV/rtHz, then the PMOS pair with 18.2 % and input_n's MDa and MDb (which steer the NMOS tail into the
+With the input at 0.5 V (slow, 125 C, only the PMOS pair working) the bottom mirror leads at 10 Hz with 62.5 %
+of 240.0 nV/rtHz, then the PMOS pair with 18.2 % and input_n's MDa and MDb (which steer the NMOS tail into the
 folding nodes while that pair is out of headroom) with 8.8 %; at 10 kHz the total is 19.6 nV/rtHz. At mid-supply (typical, 125 C) both pairs share the
-noise and the total is 164.3 and 12.1 nV/rtHz.
+noise and the total is 164.2 and 12.1 nV/rtHz.
 
 - At 10 Hz the flicker noise of the working pair and the bottom mirror gives more than nine tenths of the power.
   The bias tree and the cascodes give about 2 % once the bottom mirror stays saturated at the bottom of the

@@ -59,21 +59,21 @@ margin and source.
 
 No folding node can collapse: the top summing sources carry 110 uA against the 100 uA NMOS tail, and the bottom
 mirror 110 uA at rest, so the output recovers from either rail in every mismatch sample
-(`doc/notes/folding-current-redesign.md`). The cascode biases are replicas of the top sources and the bottom
-mirror, so the output-branch cascodes keep their headroom when the passives and transistors move apart
+(`doc/notes/folding-current-redesign.md`). The cascode biases are replicas of the top sources and the bottom mirror,
+so the output-branch cascodes keep their headroom when the passives and transistors move apart
 (`doc/notes/cascode-headroom-at-fast-high-passives.md`). The flicker noise was taken down where it is made
-(`doc/attempts/`, three attempts): both pairs' source resistors at 0.88 kOhm so that their Gm divides the
-summing stage's noise, the NMOS pair at twice its gate area in fingers of 50 um, the bottom mirror at a W/L that
-keeps it saturated at the bottom of the range (`doc/notes/bottom-mirror-headroom-at-low-input.md`), and six
-Miller units in place of four to hold the bandwidth. The 10 kHz noise went from 28.5 to 20.5 nV/rtHz and the
-10 Hz noise from 424 to 282, under the stretch row's 300. The price is the input capacitance, which more than
-doubles with the input at 0.5 V (4.4 pF at typical, schematic), 2.6 dB of gain margin and input_n's area. The
+(`doc/attempts/`, three attempts): both pairs' source resistors at 0.88 kOhm so that their Gm divides the summing
+stage's noise, the NMOS pair at twice its gate area in fingers of 50 um, the bottom mirror at a W/L that keeps it
+saturated at the bottom of the range (`doc/notes/bottom-mirror-headroom-at-low-input.md`), and six Miller units in
+place of four to hold the bandwidth. The 10 kHz noise went from 28.5 to 20.5 nV/rtHz and the 10 Hz noise from 424 to
+281, under the stretch row's 300. The price is the input capacitance, which more than doubles with the input at 0.5
+V (4.4 pF at typical in attempt 3's figures, on the schematic), 2.6 dB of gain margin and input_n's area. The
 summing stage's degeneration resistors, which made two thirds of the normal-mode offset at 0.5 V (`make
-offset-breakdown`, `doc/notes/offset-by-device.md`), are each two units of twice the length in parallel, at the
-same resistance. Over 200 samples (`make offsets-200` on commit bacce5a, core extracted) the offset sigmas are
-0.74 mV (NMOS pair), 0.90 mV (PMOS pair), and 0.99 and 0.73 mV in normal mode at 0.5 V and vdd - 0.5 V (1.04,
-1.28, 1.49 and 1.01 mV on commit c297d2f, before the resistors were split); with every block from its schematic
-they are 0.77, 0.91, 1.06 and 0.76 mV.
+offset-breakdown`, `doc/notes/offset-by-device.md`), are each two units of twice the length in parallel, at the same
+resistance. Over 200 samples (`make offsets-200` on commit bacce5a, core extracted) the offset sigmas are 0.74 mV
+(NMOS pair), 0.90 mV (PMOS pair), and 0.99 and 0.73 mV in normal mode at 0.5 V and vdd - 0.5 V (1.04, 1.28, 1.49 and
+1.01 mV on commit c297d2f, before the resistors were split); with every block from its schematic they are 0.77,
+0.91, 1.06 and 0.76 mV.
 
 The drawn blocks each pass their own configuration (zero DRC errors in KLayout's deck and Magic's full rules,
 an LVS match, and one row on the block alone on its extracted netlist), each SIGNOFF PASS in run 10.

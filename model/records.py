@@ -34,6 +34,8 @@ SIDE_BY_SIDE = {
     "dc_sweep": ["error_span_mv"],
     "noise": ["noise_10khz_nv", "noise_10hz_nv"],
 }
+# benches that load their mode through the register and print mode_loaded
+LOADS_A_MODE = {"step_n_only", "step_p_only"}
 
 
 def bench_lines():
@@ -192,7 +194,7 @@ def main():
                 log = simulate(folder, f"{name}_{side}", project_deck(name, header, cell, ".param input_side=0"))
                 found[side] = figures(log, wanted)
                 # a test-mode bench whose register never loaded the mode prints its fail values, not figures
-                if "mode_loaded" in log and figures(log, ["mode_loaded"])["mode_loaded"] != 1:
+                if name in LOADS_A_MODE and figures(log, ["mode_loaded"])["mode_loaded"] != 1:
                     raise MeasurementError(f"{name}, {side}: the mode never loaded")
             for figure in wanted:
                 table.write(f"{name},{figure},{found['model'][figure]:.6g},{found['transistors'][figure]:.6g}\n")

@@ -102,7 +102,7 @@ def test_resistor_leads_at_high_current(tmp_path):
 def test_figure_never_printed_fails(tmp_path):
     code, out, err = run(tmp_path, figures=("offset_mv",))
     assert code != 0
-    assert "printed no offset_mv" in err
+    assert "no figure offset_mv" in err
 
 
 def test_garbled_width_fails(tmp_path):

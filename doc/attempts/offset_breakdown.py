@@ -5,14 +5,15 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
-# start-up file as signoff writes it for the kit
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+# the model bench's runner and reader: the kit's start-up file, ngspice in a folder, figures from its log
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "model"))
+from bench import SimulationError, prepare, simulate as run_deck  # noqa: E402
+from measure import NUMBER, MeasurementError, figures  # noqa: E402
 
 MOS = re.compile(r"^sky130_fd_pr__[np]fet_\w+$")
 RESISTOR = "sky130_fd_pr__res_high_po"
@@ -22,8 +23,8 @@ HEAD = "sw_mm_sky130_fd_pr__res_generic_po_head"
 DRAW = r"\*mismatch_factor\*MC_MM_SWITCH\*AGAUSS\(0,1\.0,1\)/sqrt\("
 
 TOKEN = re.compile(r"(?:[^\s'{]+|'[^']*'|\{[^}]*\})+")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-ERROR = re.compile(r"^\s*(error\b|fatal\b|error:)|simulation\(s\) aborted|timestep too small|no such command|"
+# lines that the model bench's own check lets through but that leave a run unfinished here
+ERROR = re.compile(r"^\s*(fatal\b)|simulation\(s\) aborted|no such command|"
                    r"^undefined parameter|unable to open|too (few|many) parameters for subcircuit", re.I | re.M)
 SHOWN = 15
 
@@ -229,25 +230,22 @@ def prepared(path):
 
 def simulate(text, work, label, lines):
     """Run the deck with lines ahead of its control section's own: the log's text."""
-    deck = work / f"{label}.sp"
-    deck.write_text(re.sub(r"(?im)^(\s*\.control\s*)$", lambda match: match[1] + "\n" + "\n".join(lines), text,
-                           count=1))
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(work))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=work, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (work / f"{label}.log").write_text(log)
+    deck = re.sub(r"(?im)^(\s*\.control\s*)$", lambda match: match[1] + "\n" + "\n".join(lines), text, count=1)
+    try:
+        log = run_deck(work, label, deck)
+    except SimulationError as error:
+        raise BreakdownError(f"ngspice failed in {work / label}.sp: {error}")
     found = ERROR.search(log)
-    if done.returncode or found:
-        reason = found[0].strip() if found else f"exit code {done.returncode}"
-        raise BreakdownError(f"ngspice failed in {deck}: {reason}")
+    if found:
+        raise BreakdownError(f"ngspice failed in {work / label}.sp: {found[0].strip()}")
     return log
 
 
 def value(log, name, label):
-    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
-    if not found:
-        raise BreakdownError(f"run {label} printed no {name}")
-    return float(found[-1])
+    try:
+        return figures(log, [name])[name]
+    except MeasurementError as error:
+        raise BreakdownError(f"run {label}: {error}")
 
 
 def breakdown(deck, figures, work, jobs=2, shift=1.0):
@@ -259,7 +257,7 @@ def breakdown(deck, figures, work, jobs=2, shift=1.0):
     constants = kit_constants(kit_files, params, devices)
     text = prepared(deck)
     work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text(SPICEINIT)
+    prepare(work, osdi=False)
 
     # nominal run, with every varied parameter printed
     probes = [probe for device in devices for probe in device.probes()]

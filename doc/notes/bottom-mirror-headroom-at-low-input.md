@@ -10,7 +10,8 @@ took the cold normal-mode overshoot to 17.4 %, against the project's row of 10 %
 ## Cause
 
 With the input at 0.5 V only the PMOS pair works, and the bottom mirror carries about 118 uA. At W/L 80 it had
-0.23 V of Vds against 0.20 V of Vdsat (operating point at typical, 125 C, schematic). So near the edge of
+0.23 V of Vds against 0.20 V of Vdsat (a scratch `signoff sim --schematic` at typical, 125 C on the circuit of
+commit 7851581, outside CI). So near the edge of
 saturation, its output conductance let the noise of the bottom cascodes, MNc and MN1 through to the folding node.
 Together they gave 35 % of the noise power at that input level. A larger mirror at the same W/L adds capacitance at
 the folding node and lowers its pole, and a 1 V step that slews drives float_bot further, so the cold overshoot
@@ -26,4 +27,7 @@ L 2.3) gained 14 and 25 nV/rtHz but took the cold overshoot to 9.5 and 10.1 %, s
 ## Test
 
 The noise rows at the three input levels and the overshoot rows at every corner of `signoff/courail.toml`. The
-figures of each attempt are in the flicker-noise attempt records (`make attempt-figures`, schematic).
+figures of each attempt are in the flicker-noise attempt records (`make attempt-figures`, schematic); the shares
+of 35 % and 8 % come from the noise bench's grouped contributions in scratch runs of the trial sizes. With the
+core extracted (run 10, commit bacce5a) the noise at 0.5 V is 240.0 nV/rtHz at 10 Hz and 19.6 at 10 kHz, and the
+worst normal-mode overshoot 7.2 %.

@@ -24,7 +24,19 @@ all: netlist layout logic model
 	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
 	done
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/courail_estimated.spice build/netlist/courail.spice
+
+# The top with the estimated wiring between the blocks, for the benches of the models configuration
+build/netlist/courail_estimated.spice: cells/courail.spice cells/wire_loads.spice
+	@mkdir -p build/netlist
+	awk 'FNR == NR { if ($$0 !~ /^\*/) loads = loads $$0 "\n"; next } /^\.ends courail$$/ { printf "%s", loads } { print }' \
+	  cells/wire_loads.spice cells/courail.spice > $@
+	@grep -q '^cw_' $@
+
+# The macro's schematic for LVS: every leaf as a subcircuit (xschem comments out the top cell's .subckt), then the top
+build/netlist/courail.spice: $(NETLISTS) cells/courail.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends$$/.ends/' -e '/^\.end$$/d' $(NETLISTS) > $@
+	cat cells/courail.spice >> $@
 
 layout: $(LAYOUTS:%=build/layout/%.gds)
 

@@ -1,5 +1,5 @@
 * courail bias monitor pin: sinks 10 uA only while bias_monitor is high
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies ramp from zero, so the latches power up as on the chip
 vdd vdd 0 pwl(0 0 1u {vdd})

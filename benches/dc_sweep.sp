@@ -1,5 +1,5 @@
 courail DC error across the input range
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

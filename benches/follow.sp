@@ -1,5 +1,5 @@
 courail tracking of a rail-to-rail input ramp
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 courail loop gain, double injection between out and inn
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * courail test modes at mid-supply, where both pairs conduct
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 .csparam vddc = {vdd}
 

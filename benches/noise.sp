@@ -1,5 +1,5 @@
 courail input-referred noise, unity-gain buffer
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

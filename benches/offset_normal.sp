@@ -1,5 +1,5 @@
 courail offset in normal mode, input 0.5 V and vdd - 0.5 V
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 courail offset of one input pair, PMOS-only mode, input 1.5 V
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 * courail operating point: cascode headroom and output quiescent current
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 .csparam vddc = {vdd}
 

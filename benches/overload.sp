@@ -1,5 +1,5 @@
 courail recovery from an input held at each rail, normal mode
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 courail start-up in four supply and reference orders, and after vdd_logic is lost in a test mode
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * reference supply, present from the start
 vref_supply ref_supply 0 {vdd}

@@ -1,5 +1,5 @@
 courail 1 V step settling, NMOS-only mode, 3 V to 4 V
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 courail 1 V steps, normal mode, 2 V to 3 V, 0.5 V to 1.5 V and 3.5 V to 4.5 V
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

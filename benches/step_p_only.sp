@@ -1,5 +1,5 @@
 courail 1 V step settling, PMOS-only mode, 1 V to 2 V
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 courail quiescent current of the vdd pin, output at mid-supply
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -1,5 +1,5 @@
 courail output swing into 10 kOhm to mid-supply
-.include cells/courail.spice
+.include build/netlist/courail_estimated.spice
 
 * supplies
 vdd vdd 0 {vdd}

@@ -24,14 +24,4 @@ xls_m vdd vss vdd_logic bias_monitor monitor_h monitor_hb level_shifter
 xmode vdd vss n_off_h n_off_hb p_off_h p_off_hb monitor_h monitor_hb itail_n itail_p imon ibias_out
 + n_kill mode_switches
 
-* estimated wire loads between the core blocks
-cw_fold_top_a fold_top_a vss 20f
-cw_fold_top_b fold_top_b vss 20f
-cw_fold_bot_a fold_bot_a vss 20f
-cw_fold_bot_b fold_bot_b vss 20f
-cw_float_top float_top vss 20f
-cw_float_bot float_bot vss 20f
-cw_gate_p gate_p vss 20f
-cw_gate_n gate_n vss 20f
-
 .ends courail

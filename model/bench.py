@@ -14,6 +14,7 @@ from measure import (MeasurementError, capacitance, columns, figures, interpolat
 
 ROOT = Path(__file__).resolve().parents[1]
 OSDI = ROOT / "build" / "model" / "courail.osdi"
+ESTIMATED_TOP = ROOT / "build" / "netlist" / "courail_estimated.spice"
 LOAD_CAPACITANCE = 20e-12
 LOAD_RESISTANCE = 10e3
 
@@ -81,7 +82,7 @@ def amplifier_op_deck(header, netlist):
     return f"""courail operating point, buffer at mid-supply
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/courail.spice
+.include {ROOT}/build/netlist/courail_estimated.spice
 {BENCH_SUPPLIES}vin in_source 0 {{vdd/2}}
 rin in_source inp 50
 xdut vdd 0 inp out out iref vdd_logic n_off p_off bias_monitor ibias_out courail
@@ -180,11 +181,11 @@ wrdata {kind}_noise.txt inoise_spectrum
 
 
 def open_top():
-    """cells/courail.spice as courail_open, with the two output gates brought out as ports."""
-    text = (ROOT / "cells" / "courail.spice").read_text()
+    """The top with its estimated wiring as courail_open, with the two output gates brought out as ports."""
+    text = ESTIMATED_TOP.read_text()
     text, count = re.subn(r"(?m)^\.subckt courail (.*)$", r".subckt courail_open \1 gate_p gate_n", text)
     if count != 1:
-        raise SimulationError("cells/courail.spice no longer holds one .subckt courail")
+        raise SimulationError(f"{ESTIMATED_TOP} no longer holds one .subckt courail")
     return re.sub(r"(?m)^\.ends courail$", ".ends courail_open", text)
 
 
@@ -253,9 +254,9 @@ echo "out_real = $&out_real"
 def project_deck(bench, header, top, parameters=""):
     """benches/BENCH.sp around TOP (the transistors' top cell or the model's), with HEADER and PARAMETERS."""
     title, body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)
-    body, count = re.subn(r"(?m)^\.include cells/courail\.spice$", lambda match: top, body)
+    body, count = re.subn(r"(?m)^\.include build/netlist/courail_estimated\.spice$", lambda match: top, body)
     if count != 1:
-        raise SimulationError(f"benches/{bench}.sp no longer includes cells/courail.spice once")
+        raise SimulationError(f"benches/{bench}.sp no longer includes build/netlist/courail_estimated.spice once")
     # signoff puts the project's root for $ROOT (the test-mode benches' register); a copy run here must too
     body = body.replace("$ROOT", str(ROOT))
     return f"{title}\n.include {header}\n{parameters}\n{body}"
@@ -378,7 +379,7 @@ def main():
 
     parameters, pairs, stage = characterise(folder, header, netlist, vdd)
     transistor_ugbw, transistor_margin = loop(folder, "loop_transistors", header,
-                                              f".include {netlist}\n.include {ROOT}/cells/courail.spice")
+                                              f".include {netlist}\n.include {ROOT}/build/netlist/courail_estimated.spice")
     prepare(folder)
     model_ugbw, model_margin = loop(folder, "loop_model", header, model_top(model_card(parameters)))
     (folder / "courail_model.txt").write_text(model_card(parameters) + "\n")

@@ -184,7 +184,7 @@ def main():
             print(f"step_{start}us_settle_us = {settle*1e6:.6g}")
             print(f"step_{start}us_overshoot_pct = {overshoot:.6g}")
     # project benches, model and transistors
-    tops = {"model": top, "transistors": f".include {netlist}\n.include {ROOT}/cells/courail.spice"}
+    tops = {"model": top, "transistors": f".include {netlist}\n.include {ROOT}/build/netlist/courail_estimated.spice"}
     with open(RECORDS / "benches.csv", "w") as table:
         table.write("bench,figure,model,transistors\n")
         for name, wanted in SIDE_BY_SIDE.items():

@@ -101,7 +101,7 @@ def local_programs(deck, folder):
 
 
 def run_bench(folder, bench, cell, vdd=5.0, vdd_logic=1.8, input_side=None,
-              include="cells/courail.spice", edits=()):
+              include="build/netlist/courail_estimated.spice", edits=()):
     """Run a bench deck with the cell's text in place of its include, as signoff would with the real cell,
     and $ROOT as the project's root. The run folder's path may have capitals."""
     deck = (BENCHES / f"{bench}.sp").read_text()
@@ -189,7 +189,7 @@ def test_every_bench_is_covered():
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_missing_cell_stops_the_bench(tmp_path, bench):
     """With no cell to include, ngspice exits non-zero and prints none of the bench's figures."""
-    include = "build/netlist/level_shifter.spice" if bench.startswith("level_shifter") else "cells/courail.spice"
+    include = "build/netlist/level_shifter.spice" if bench.startswith("level_shifter") else "build/netlist/courail_estimated.spice"
     run = run_bench(tmp_path, bench, "* no cell", input_side=0, include=include)
     assert run.returncode != 0
     for name in FIGURES[bench]:

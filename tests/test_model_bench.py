@@ -215,7 +215,7 @@ def test_simulation_log_is_returned(tmp_path):
 def test_loop_deck_keeps_the_bench_and_writes_the_gain():
     deck = bench.loop_deck("header.spice", "* top cell")
     assert ".param input_side=0" in deck
-    assert "* top cell" in deck and ".include cells/courail.spice" not in deck
+    assert "* top cell" in deck and ".include build/netlist/courail_estimated.spice" not in deck
     assert "wrdata loop_gain.txt loop_real loop_imag" in deck
     assert "cload out mid 20p" in deck and "rload out mid 10k" in deck
 

@@ -38,7 +38,3 @@ C {devices/lab_pin.sym} 460 150 0 0 {name=l12 lab=out}
 T {11 pF each, six 30 um MIM units,
 cascode Miller
 compensation} 610 -25 0 0 0.25 0.25 {}
-C {devices/capa.sym} 880 0 0 0 {name=Cw_out m=1 value=30f}
-C {devices/lab_pin.sym} 880 -30 0 0 {name=l13 lab=out}
-C {devices/lab_pin.sym} 880 30 0 0 {name=l14 lab=vss}
-T {estimated wire load} 970 -8 0 0 0.25 0.25 {}

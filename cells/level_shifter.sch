@@ -72,12 +72,3 @@ C {devices/lab_pin.sym} 720 170 2 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 720 140 2 0 {name=l39 lab=vss}
 C {devices/lab_pin.sym} 680 140 0 0 {name=l40 lab=out_b}
 T {keeper, off in test mode} 670 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} -300 400 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -300 370 0 0 {name=l41 lab=in_b}
-C {devices/lab_pin.sym} -300 430 0 0 {name=l42 lab=vss}
-C {devices/capa.sym} -100 400 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} -100 370 0 0 {name=l43 lab=out_b}
-C {devices/lab_pin.sym} -100 430 0 0 {name=l44 lab=vss}
-C {devices/capa.sym} 100 400 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 100 370 0 0 {name=l45 lab=out}
-C {devices/lab_pin.sym} 100 430 0 0 {name=l46 lab=vss}

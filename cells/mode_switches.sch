@@ -215,15 +215,3 @@ C {devices/lab_pin.sym} 1120 310 2 0 {name=l126 lab=imon}
 C {devices/lab_pin.sym} 1120 280 2 0 {name=l127 lab=vdd}
 C {devices/lab_pin.sym} 1080 280 0 0 {name=l128 lab=mon_b}
 T {helps the NMOS near 2.5 V} 1070 320 0 0 0.2 0.2 {}
-C {devices/capa.sym} 800 800 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 800 770 0 0 {name=l129 lab=n_kill}
-C {devices/lab_pin.sym} 800 830 0 0 {name=l130 lab=vss}
-C {devices/capa.sym} 920 800 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 920 770 0 0 {name=l131 lab=p_kill_b}
-C {devices/lab_pin.sym} 920 830 0 0 {name=l132 lab=vss}
-C {devices/capa.sym} 1040 800 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1040 770 0 0 {name=l133 lab=mon}
-C {devices/lab_pin.sym} 1040 830 0 0 {name=l134 lab=vss}
-C {devices/capa.sym} 1160 800 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="wire load"}
-C {devices/lab_pin.sym} 1160 770 0 0 {name=l135 lab=mon_b}
-C {devices/lab_pin.sym} 1160 830 0 0 {name=l136 lab=vss}

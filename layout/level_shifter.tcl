@@ -132,7 +132,7 @@ pmos xm6 $m6_x $row_b_y 0.42 4 1
 pmos xm7 $m7_x $row_b_y 0.42 8 1
 set row_b_gate [gate_y $row_b_y 0.42 p]
 
-# leak_a joins M4's drain to M3's diode-connected source side
+# leak_a between M4 and the diode M3
 set m4_drain [strip_x $m4_x 1 1]
 set m3_left [strip_x $m3_x 1 0]
 strip_down $m4_drain $row_b_y 11.2

@@ -86,22 +86,6 @@ C {devices/lab_pin.sym} 1340 430 2 0 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 1340 400 2 0 {name=l48 lab=vss}
 T {clamp stack, conducts beyond
 about two Vgs of drive} 1470 300 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 -200 0 0 {name=Cw_sp1 m=1 value=5f}
-C {devices/lab_pin.sym} 1860 -230 0 0 {name=l49 lab=sp1}
-C {devices/lab_pin.sym} 1860 -170 0 0 {name=l50 lab=vss}
-T {estimated wire load} 1950 -208 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 -80 0 0 {name=Cw_cp m=1 value=5f}
-C {devices/lab_pin.sym} 1860 -110 0 0 {name=l51 lab=cp}
-C {devices/lab_pin.sym} 1860 -50 0 0 {name=l52 lab=vss}
-T {estimated wire load} 1950 -88 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 40 0 0 {name=Cw_cn m=1 value=5f}
-C {devices/lab_pin.sym} 1860 10 0 0 {name=l53 lab=cn}
-C {devices/lab_pin.sym} 1860 70 0 0 {name=l54 lab=vss}
-T {estimated wire load} 1950 32 0 0 0.25 0.25 {}
-C {devices/capa.sym} 1860 160 0 0 {name=Cw_sn1 m=1 value=5f}
-C {devices/lab_pin.sym} 1860 130 0 0 {name=l55 lab=sn1}
-C {devices/lab_pin.sym} 1860 190 0 0 {name=l56 lab=vss}
-T {estimated wire load} 1950 152 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 650 0 0 {name=MTWd L=0.5 W=11 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 460 620 2 0 {name=l57 lab=float_top}
 C {devices/lab_pin.sym} 420 650 0 0 {name=l58 lab=float_top}

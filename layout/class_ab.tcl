@@ -7,7 +7,6 @@ source [file join [file dirname [info script]] common.tcl]
 
 # 5 V devices as the kit draws them: 0.29 um of contacted diffusion at each end of a finger
 set end 0.29
-set island_gap 0.6
 # Every gap in a row holds a tap column, since the tallest fingers (45 um) leave their middle far from the rings
 set column_gap 1.2
 
@@ -78,13 +77,13 @@ set tracks(pmos) {sp1 cp float_bot float_top gate_n gate_p}
 set ring_width 1.0
 set channel_y(nmos) [expr {$ring_width + 0.8}]
 set nmos_y [expr {$channel_y(nmos) + [llength $tracks(nmos)]*$track_pitch + 0.4}]
-set nmos_tallest 15
+set nmos_tallest [tcl::mathfunc::max {*}[lmap {name w l gate source drain} $nmos_devices {set w}]]
 set iab_n_y [expr {$nmos_y + $nmos_tallest + 0.39 + 0.8}]
 set ptap_y [expr {$iab_n_y + $track_height + 0.8}]
 set well_bottom [expr {$ptap_y + $ring_width + 1.0}]
 set nring_bottom [expr {$well_bottom + 0.5}]
 set iab_p_y [expr {$nring_bottom + $ring_width + 0.8}]
-set pmos_tallest 45
+set pmos_tallest [tcl::mathfunc::max {*}[lmap {name w l gate source drain} $pmos_devices {set w}]]
 set pmos_top [expr {$iab_p_y + $track_height + 0.8 + 0.435 + $pmos_tallest}]
 set channel_y(pmos) [expr {$pmos_top + 0.8}]
 set nring_top [expr {$channel_y(pmos) + [llength $tracks(pmos)]*$track_pitch + 0.4 + $ring_width}]

@@ -110,9 +110,10 @@ for {set j 0} {$j <= $device_nf} {incr j} {
     }
 }
 
-# Metal1 and metal2 carry 2.8 mA per um of width (average, at a junction temperature of 90 C, in the kit's
-# sky130_fd_sc_hd technology LEF), so every strap and trunk on the load current's path is at least 2 um wide
-# for the 5 mA drive, with margin for 125 C. The vias stay under the LEF's 0.29 mA a via1 and 0.48 mA a via2.
+# Metal2 carries 2.8 mA per um of width and metal3 6.8 mA (average, at a junction temperature of 90 C, in the
+# kit's sky130_fd_sc_hd technology LEF), so the 5 mA drive needs 1.8 um of metal2. The drain straps are 2 um
+# (NMOS) and 2.5 um (PMOS) wide and the metal3 trunks 2 um. The drains reach each strap through 30 or more via1
+# and each strap reaches each trunk through 16 or more via2, against the LEF's 0.29 mA a via1 and 0.48 mA a via2.
 set nmos_strap 2.0
 set pmos_strap 2.5
 set out_x0 [expr {$right_x - $trunk_width}]

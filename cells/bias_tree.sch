@@ -142,7 +142,7 @@ C {devices/lab_pin.sym} 3100 330 2 0 {name=l88 lab=vss}
 C {devices/lab_pin.sym} 3100 300 2 0 {name=l89 lab=vss}
 T {7.5 uA into the vbp replica,
 always} 3230 200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3520 150 0 0 {name=MNk4 L=1 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3520 150 0 0 {name=MNk4 L=1 W=10 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 3540 120 2 0 {name=l90 lab=vbp}
 C {devices/lab_pin.sym} 3500 150 0 0 {name=l91 lab=itail_n}
 C {devices/lab_pin.sym} 3540 180 2 0 {name=l92 lab=nco4}
@@ -155,42 +155,6 @@ C {devices/lab_pin.sym} 3540 300 2 0 {name=l97 lab=vss}
 T {6.25 uA more only while itail_n
 is up, so the top sources drop
 to 60 uA with the NMOS tail} 3670 200 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 -400 0 0 {name=Cw_vpm m=1 value=10f}
-C {devices/lab_pin.sym} 4060 -430 0 0 {name=l98 lab=vpm}
-C {devices/lab_pin.sym} 4060 -370 0 0 {name=l99 lab=vss}
-T {estimated wire load} 4150 -408 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 -300 0 0 {name=Cw_itail_n m=1 value=10f}
-C {devices/lab_pin.sym} 4060 -330 0 0 {name=l100 lab=itail_n}
-C {devices/lab_pin.sym} 4060 -270 0 0 {name=l101 lab=vss}
-T {estimated wire load} 4150 -308 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 -200 0 0 {name=Cw_iab_n m=1 value=10f}
-C {devices/lab_pin.sym} 4060 -230 0 0 {name=l102 lab=iab_n}
-C {devices/lab_pin.sym} 4060 -170 0 0 {name=l103 lab=vss}
-T {estimated wire load} 4150 -208 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 -100 0 0 {name=Cw_vbp m=1 value=10f}
-C {devices/lab_pin.sym} 4060 -130 0 0 {name=l104 lab=vbp}
-C {devices/lab_pin.sym} 4060 -70 0 0 {name=l105 lab=vss}
-T {estimated wire load} 4150 -108 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 0 0 0 {name=Cw_vbp_cas m=1 value=10f}
-C {devices/lab_pin.sym} 4060 -30 0 0 {name=l106 lab=vbp_cas}
-C {devices/lab_pin.sym} 4060 30 0 0 {name=l107 lab=vss}
-T {estimated wire load} 4150 -8 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 100 0 0 {name=Cw_vbn_cas m=1 value=10f}
-C {devices/lab_pin.sym} 4060 70 0 0 {name=l108 lab=vbn_cas}
-C {devices/lab_pin.sym} 4060 130 0 0 {name=l109 lab=vss}
-T {estimated wire load} 4150 92 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 200 0 0 {name=Cw_itail_p m=1 value=10f}
-C {devices/lab_pin.sym} 4060 170 0 0 {name=l110 lab=itail_p}
-C {devices/lab_pin.sym} 4060 230 0 0 {name=l111 lab=vss}
-T {estimated wire load} 4150 192 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 300 0 0 {name=Cw_iab_p m=1 value=10f}
-C {devices/lab_pin.sym} 4060 270 0 0 {name=l112 lab=iab_p}
-C {devices/lab_pin.sym} 4060 330 0 0 {name=l113 lab=vss}
-T {estimated wire load} 4150 292 0 0 0.25 0.25 {}
-C {devices/capa.sym} 4060 400 0 0 {name=Cw_imon m=1 value=10f}
-C {devices/lab_pin.sym} 4060 370 0 0 {name=l114 lab=imon}
-C {devices/lab_pin.sym} 4060 430 0 0 {name=l115 lab=vss}
-T {estimated wire load} 4150 392 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_high_po.sym} 900 -900 2 1 {name=Rpc1 W=2.85 L=25.84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 -930 2 0 {name=l188 lab=vdd}
 C {devices/lab_pin.sym} 900 -870 2 0 {name=l189 lab=rpc1}
@@ -447,3 +411,5 @@ C {sky130_fd_pr/res_high_po.sym} 3340 -900 2 1 {name=Rvbp8 W=2.85 L=25.84 model=
 C {devices/lab_pin.sym} 3340 -930 2 0 {name=l185 lab=rvbp7}
 C {devices/lab_pin.sym} 3340 -870 2 0 {name=l186 lab=vbp_s}
 C {devices/lab_pin.sym} 3320 -900 0 0 {name=l187 lab=vss}
+T {four 10 um copies, so that MNk4 sits in the
+cascode row; total W and L unchanged} 3670 60 0 0 0.25 0.25 {}

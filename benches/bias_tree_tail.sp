@@ -12,7 +12,7 @@ xrst4 rst3 tgate 0 sky130_fd_pr__res_high_po W=0.69 L=33.57 mult=1 m=1
 xmt0 tgate tgate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 + nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
-* the other outputs held near their consumers' operating points
+* the other current outputs held where their cascodes stay saturated
 vtail_p itail_p 0 {vdd - 1.5}
 viab_p iab_p 0 {vdd - 1.5}
 viab_n iab_n 0 1.5

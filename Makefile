@@ -47,6 +47,9 @@ build/netlist/%.spice: cells/%.sch cells/%.sym
 	  -o build/netlist -N $*.spice $<
 	@test -s $@
 
+# Each script runs in build/layout and writes NAME.gds there; the macro reads the leaves' GDS
+build/layout/courail.gds: $(filter-out build/layout/courail.gds,$(LAYOUTS:%=build/layout/%.gds))
+
 # Each script runs in build/layout and writes NAME.gds there
 build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout

@@ -22,9 +22,14 @@ LAYERS = [
     ((69, 20), 0xd13fb8, 9),  # metal2
     ((69, 44), 0x5e1452, 0),  # via2
     ((70, 20), 0xc9a80c, 4),  # metal3
-    ((68, 5), 0x000000, 1),   # labels on metal1 to metal3
+    ((89, 44), 0x8a6d3b, 6),  # MIM top plate
+    ((71, 20), 0x1fa3a3, 7),  # metal4
+    ((72, 20), 0x7a7a7a, 1),  # metal5, hollow so that the blocks under the supply straps show
+    ((68, 5), 0x000000, 1),   # labels on metal1 to metal5
     ((69, 5), 0x000000, 1),
     ((70, 5), 0x000000, 1),
+    ((71, 5), 0x000000, 1),
+    ((72, 5), 0x000000, 1),
 ]
 
 

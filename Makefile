@@ -16,7 +16,7 @@ PYTEST ?= /usr/bin/python3 -m pytest
 # wall time of a configuration's planted faults, from its sign-off report
 PYTHON_TIME := /usr/bin/python3 -c 'import json, sys; print("%.0f s" % json.load(open(sys.argv[1]))["checks"]["faults"]["seconds"])'
 
-.PHONY: all netlist layout logic model model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings \
+.PHONY: all netlist layout logic model views model-records layout-png datasheet-curves datasheet-rows test offsets-200 crossings \
   attempt-figures offset-breakdown clean
 
 all: netlist layout logic model
@@ -71,6 +71,14 @@ build/model/courail.osdi: model/courail.va
 	@mkdir -p build/model
 	openvaf $< -o $@
 	@test -s $@
+
+# What an integrator takes: the macro's GDS and LEF abstract, its extracted netlist (capacitance only, from the
+# sign-off's own extraction) and the compiled model
+views: netlist layout model
+	signoff extract signoff/macro.toml courail
+	@mkdir -p build/views
+	cp build/layout/courail.gds build/layout/courail.lef build/extracted/courail.spice build/model/courail.osdi \
+	  build/views/
 
 # Pictures of the layouts for the docs, committed together with render.py
 layout-png: $(LAYOUTS:%=doc/layout/%.png)

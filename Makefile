@@ -24,7 +24,8 @@ all: netlist layout logic model
 	  signoff sim signoff/courail.toml $$bench --corner typical || exit 1; \
 	done
 
-netlist: $(NETLISTS) build/netlist/courail_estimated.spice build/netlist/courail.spice
+netlist: $(NETLISTS) build/netlist/courail_estimated.spice build/netlist/courail_output_sense.spice \
+  build/netlist/courail.spice
 
 # The top with the estimated wiring between the blocks, for the benches of the models configuration
 build/netlist/courail_estimated.spice: cells/courail.spice cells/wire_loads.spice
@@ -32,6 +33,13 @@ build/netlist/courail_estimated.spice: cells/courail.spice cells/wire_loads.spic
 	awk 'FNR == NR { if ($$0 !~ /^\*/) loads = loads $$0 "\n"; next } /^\.ends courail$$/ { printf "%s", loads } { print }' \
 	  cells/wire_loads.spice cells/courail.spice > $@
 	@grep -q '^cw_' $@
+
+# The same top with the output stage's supplies brought out as ports vdd_out and vss_out, so that a bench can read
+# the output devices' currents in ammeters once the drawn output stage has renumbered them
+build/netlist/courail_output_sense.spice: build/netlist/courail_estimated.spice
+	sed -e 's/^\.subckt courail \(.*\)$$/.subckt courail_output_sense \1 vdd_out vss_out/' \
+	  -e 's/^xout vdd vss /xout vdd_out vss_out /' -e 's/^\.ends courail$$/.ends courail_output_sense/' $< > $@
+	@test $$(grep -c '^\.subckt courail_output_sense .* vdd_out vss_out$$\|^xout vdd_out vss_out \|^\.ends courail_output_sense$$' $@) -eq 3
 
 # The macro's schematic for LVS: every leaf as a subcircuit (xschem comments out the top cell's .subckt), then the top
 build/netlist/courail.spice: $(NETLISTS) cells/courail.spice

@@ -1,5 +1,5 @@
 * courail operating point: cascode headroom and output quiescent current
-.include build/netlist/courail_estimated.spice
+.include build/netlist/courail_output_sense.spice
 
 .csparam vddc = {vdd}
 
@@ -14,7 +14,10 @@ vin inp 0 {vdd/2}
 
 * normal mode
 iref0 refsup iref0 10u
-xdut vdd 0 inp out0 out0 iref0 vdd_logic n0 p0 m0 ibias0 courail
+xdut vdd 0 inp out0 out0 iref0 vdd_logic n0 p0 m0 ibias0 vdd_out0 vss_out0
++ courail_output_sense
+vsense_p0 vdd vdd_out0 0
+vsense_n0 vss_out0 0 0
 rn0 n0 0 1k
 rp0 p0 0 1k
 rm0 m0 0 1k
@@ -24,7 +27,10 @@ cl0 out0 0 20p
 
 * PMOS-only mode
 iref1 refsup iref1 10u
-xpmos vdd 0 inp out1 out1 iref1 vdd_logic n1 p1 m1 ibias1 courail
+xpmos vdd 0 inp out1 out1 iref1 vdd_logic n1 p1 m1 ibias1 vdd_out1 vss_out1
++ courail_output_sense
+vsense_p1 vdd vdd_out1 0
+vsense_n1 vss_out1 0 0
 rn1 n1 vdd_logic 1k
 rp1 p1 0 1k
 rm1 m1 0 1k
@@ -33,7 +39,10 @@ cl1 out1 0 20p
 
 * NMOS-only mode
 iref2 refsup iref2 10u
-xnmos vdd 0 inp out2 out2 iref2 vdd_logic n2 p2 m2 ibias2 courail
+xnmos vdd 0 inp out2 out2 iref2 vdd_logic n2 p2 m2 ibias2 vdd_out2 vss_out2
++ courail_output_sense
+vsense_p2 vdd vdd_out2 0
+vsense_n2 vss_out2 0 0
 rn2 n2 0 1k
 rp2 p2 vdd_logic 1k
 rm2 m2 0 1k
@@ -42,9 +51,6 @@ cl2 out2 0 20p
 
 .control
 save all
-+ @m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xpmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xpmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xnmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xnmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id]
 
 * mid-supply
 let vmid = vddc / 2
@@ -53,8 +59,8 @@ op
 * Vds of the output-branch cascodes from the summing stage's port nets, which stay readable once it is drawn
 let vds_p_mid = v(xdut.fold_top_b) - v(xdut.gate_p)
 let vds_n_mid = v(xdut.gate_n) - v(xdut.fold_bot_b)
-let ip_mid = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in_mid = abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ip_mid = abs(vsense_p0#branch)
+let in_mid = abs(vsense_n0#branch)
 let iq_mid = (ip_mid + in_mid) / 2
 set iq_mid = "$&iq_mid"
 set ip_mid = "$&ip_mid"
@@ -68,8 +74,8 @@ alter vin dc = vhigh
 op
 let vds_p_high = v(xdut.fold_top_b) - v(xdut.gate_p)
 let vds_n_high = v(xdut.gate_n) - v(xdut.fold_bot_b)
-let ip_high = abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id])
-let in_high = abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])
+let ip_high = abs(vsense_p0#branch)
+let in_high = abs(vsense_n0#branch)
 set ip_high = "$&ip_high"
 set in_high = "$&in_high"
 set vds_p_high = "$&vds_p_high"
@@ -79,9 +85,9 @@ set vds_n_high = "$&vds_n_high"
 let vtop = vddc - 0.2
 alter @vin[pwl] = [ 0 0.2 40m $&vtop ]
 tran 20u 40m 0 20u
-let iq0 = (abs(@m.xdut.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
-let iq1 = (abs(@m.xpmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xpmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
-let iq2 = (abs(@m.xnmos.xout.xmop.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xnmos.xout.xmon.msky130_fd_pr__nfet_g5v0d10v5[id])) / 2
+let iq0 = (abs(vsense_p0#branch) + abs(vsense_n0#branch)) / 2
+let iq1 = (abs(vsense_p1#branch) + abs(vsense_n1#branch)) / 2
+let iq2 = (abs(vsense_p2#branch) + abs(vsense_n2#branch)) / 2
 let dev0 = 100 * abs(iq0 - $iq_mid) / $iq_mid
 meas tran dev_normal max dev0
 * each test mode where its pair works: PMOS-only at 1.5 V, NMOS-only at 3.5 V

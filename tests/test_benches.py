@@ -45,6 +45,24 @@ def level_shifter(**values):
     return stand_in("level_shifter", **values)
 
 
+# the benches that include another top than the estimated one
+INCLUDES = {"level_shifter": "build/netlist/level_shifter.spice",
+            "level_shifter_rest": "build/netlist/level_shifter.spice",
+            "operating_point": "build/netlist/courail_output_sense.spice"}
+OUTPUT_SENSE = INCLUDES["operating_point"]
+
+
+def output_sensed(text):
+    """The stand-in as courail_output_sense, the top with the output stage's supplies brought out as ports."""
+    for pattern, replacement in ((r"(?m)^\.subckt courail (.*)$", r".subckt courail_output_sense \1 vdd_out vss_out"),
+                                 (r"(?m)^xout out_p_gate out_n_gate vss probe_output$",
+                                  "xout out_p_gate out_n_gate vdd_out vss_out vss sense_output"),
+                                 (r"(?m)^\.ends courail$", ".ends courail_output_sense")):
+        text, count = re.subn(pattern, replacement, text)
+        assert count == 1, f"stand-in has no {pattern}"
+    return text
+
+
 def without_line(text, start):
     """The text less the one card that starts with the given word, for a stand-in with a part missing."""
     text, count = re.subn(rf"(?m)^{re.escape(start)}\b.*\n(?:\+.*\n)*", "", text)
@@ -189,7 +207,7 @@ def test_every_bench_is_covered():
 @pytest.mark.parametrize("bench", sorted(FIGURES))
 def test_missing_cell_stops_the_bench(tmp_path, bench):
     """With no cell to include, ngspice exits non-zero and prints none of the bench's figures."""
-    include = "build/netlist/level_shifter.spice" if bench.startswith("level_shifter") else "build/netlist/courail_estimated.spice"
+    include = INCLUDES.get(bench, "build/netlist/courail_estimated.spice")
     run = run_bench(tmp_path, bench, "* no cell", input_side=0, include=include)
     assert run.returncode != 0
     for name in FIGURES[bench]:
@@ -964,7 +982,7 @@ def test_operating_point_cascode_vds(tmp_path, order):
     the PMOS (fold_top_b above gate_p) and the NMOS (gate_n above fold_bot_b)."""
     p_mid, p_high, n_mid, n_high = (0.35, 0.21, 0.16, 0.25) if order == "mid_worse_n" else (0.21, 0.35, 0.25, 0.16)
     cell = courail(dut_cas_p_mid=p_mid, dut_cas_p_high=p_high, dut_cas_n_mid=n_mid, dut_cas_n_high=n_high)
-    run = run_bench(tmp_path, "operating_point", cell)
+    run = run_bench(tmp_path, "operating_point", output_sensed(cell), include=OUTPUT_SENSE)
     assert run.figure("cascode_p_vds_mv") == pytest.approx(210, abs=0.1)
     assert run.figure("cascode_n_vds_mv") == pytest.approx(160, abs=0.1)
 
@@ -972,7 +990,7 @@ def test_operating_point_cascode_vds(tmp_path, order):
 def test_operating_point_cascode_short_of_vdsat(tmp_path):
     """Cascodes left 120 mV and 100 mV, below the largest Vdsat plus 50 mV, fail their rows."""
     cell = courail(dut_cas_p_mid=0.12, dut_cas_p_high=0.3, dut_cas_n_mid=0.3, dut_cas_n_high=0.1)
-    run = run_bench(tmp_path, "operating_point", cell)
+    run = run_bench(tmp_path, "operating_point", output_sensed(cell), include=OUTPUT_SENSE)
     for name, volts in (("cascode_p_vds_mv", 120), ("cascode_n_vds_mv", 100)):
         assert run.figure(name) == pytest.approx(volts, abs=0.1), name
         assert fails_row(f"operating_point.{name}", run.figure(name)), name
@@ -984,7 +1002,7 @@ def test_operating_point_output_currents(tmp_path, slope_p, slope_n):
     at the top end or the bottom end."""
     curve = 0.01
     cell = courail(dut_iq=IQ, dut_iq_slope_p=slope_p, dut_iq_slope_n=slope_n, dut_iq_curve=curve)
-    run = run_bench(tmp_path, "operating_point", cell)
+    run = run_bench(tmp_path, "operating_point", output_sensed(cell), include=OUTPUT_SENSE)
     assert run.figure("iout_p_mid_ua") == pytest.approx(200, abs=0.01)
     assert run.figure("iout_n_mid_ua") == pytest.approx(200, abs=0.01)
     assert run.figure("iout_p_high_ua") == pytest.approx(200 * (1 + 2 * slope_p + 4 * curve), abs=0.01)
@@ -999,13 +1017,13 @@ def test_operating_point_output_currents(tmp_path, slope_p, slope_n):
 def test_operating_point_test_modes(tmp_path, pmos_only, nmos_only):
     """Quiescent current 8 % off in one test mode and 3 % in the other: 8 % is printed, either way round."""
     cell = courail(dut_iq_change_pmos_only=pmos_only, dut_iq_change_nmos_only=nmos_only)
-    run = run_bench(tmp_path, "operating_point", cell)
+    run = run_bench(tmp_path, "operating_point", output_sensed(cell), include=OUTPUT_SENSE)
     assert run.figure("iq_test_mode_deviation_pct") == pytest.approx(8, abs=0.01)
 
 
 def test_operating_point_output_stage_off(tmp_path):
     """An output stage with no current fails the output current rows."""
-    run = run_bench(tmp_path, "operating_point", courail(dut_iq=0))
+    run = run_bench(tmp_path, "operating_point", output_sensed(courail(dut_iq=0)), include=OUTPUT_SENSE)
     for name in ("iout_p_mid_ua", "iout_n_mid_ua", "iout_p_high_ua", "iout_n_high_ua"):
         assert fails_row(f"operating_point.{name}", run.figure(name)), name
 
@@ -1014,7 +1032,7 @@ def test_operating_point_output_stage_off(tmp_path):
 def test_operating_point_cascode_net_missing(tmp_path, missing, read):
     """Without gate_p (or gate_n) that cascode's Vds is not a number and fails its row, while the other cascode
     and the currents are still read."""
-    run = run_bench(tmp_path, "operating_point", without_line(courail(), missing))
+    run = run_bench(tmp_path, "operating_point", output_sensed(without_line(courail(), missing)), include=OUTPUT_SENSE)
     lost = ({"cascode_p_vds_mv", "cascode_n_vds_mv"} - {read}).pop()
     assert math.isnan(run.figure(lost))
     assert fails_row(f"operating_point.{lost}", run.figure(lost))

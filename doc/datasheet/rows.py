@@ -104,7 +104,7 @@ def source(row, benches, layouts, leaves):
     if row.get("cell"):
         return "extracted layout" if row["cell"] in layouts else "schematic"
     deck = benches[bench].get("deck", "")
-    if deck and ".include build/netlist/courail_estimated.spice" in (ROOT / deck).read_text():
+    if deck and re.search(r"(?m)^\.include build/netlist/courail_(estimated|output_sense)\.spice$", (ROOT / deck).read_text()):
         if layouts >= set(leaves):
             return "extracted layout"
         return "core extracted, other blocks schematic" if layouts else "schematic"

@@ -38,6 +38,13 @@ xmop drain gate_p vss vss sky130_fd_pr__pfet_g5v0d10v5
 xmon drain gate_n vss vss sky130_fd_pr__nfet_g5v0d10v5
 .ends probe_output
 
+* the same output devices seen at their own supply pins, for a bench that reads them in ammeters
+.subckt sense_output gate_p_drive gate_n_drive vdd_out vss_out vss
+bmop vdd_out drain i = 500u*max(v(gate_p_drive, vss) - 0.8, 0)^2
+bmon drain vss_out i = 500u*max(v(gate_n_drive, vss) - 0.8, 0)^2
+rdrain drain vss 1k
+.ends sense_output
+
 .subckt courail vdd vss inp inn out iref vdd_logic n_off p_off bias_monitor ibias_out
 
 * amplifier: sign, integrator gm for rising and falling error, DC gain, second pole and its value after

@@ -26,19 +26,24 @@ folding nodes compensate the loop.
 
 ## Pins
 
-| Pin | Domain | Direction | Use |
-|---|---|---|---|
-| vdd | 5 V | supply | 4.5 to 5.5 V |
-| vss | 5 V | supply | ground |
-| inp | 5 V | input | signal input, 0 V to vdd |
-| inn | 5 V | input | tied to out for the buffer |
-| out | 5 V | output | buffer output |
-| iref | 5 V | input | 10 uA sunk into the bias tree's diode-connected NMOS |
-| vdd_logic | 1.8 V | supply | test interface supply, 1.62 to 1.98 V, may be absent |
-| n_off | 1.8 V | input | turns off the NMOS pair (PMOS-only mode), from the test-mode register |
-| p_off | 1.8 V | input | turns off the PMOS pair (NMOS-only mode), from the test-mode register |
-| bias_monitor | 1.8 V | input | connects the bias monitor to ibias_out |
-| ibias_out | 5 V | output | sinks a 10 uA copy of the bias current while bias_monitor is high, open otherwise |
+| Pin | Domain | Direction | Use | Edge | Layer | Pin shape in the LEF (um) |
+|---|---|---|---|---|---|---|
+| vdd | 5 V | supply | 4.5 to 5.5 V | top | metal5 | x 375.22 to 541.13, y 258 to 264 |
+| vss | 5 V | supply | ground | bottom | metal5 | x 0 to 541.13, y 0 to 6 |
+| inp | 5 V | input | signal input, 0 V to vdd | left | metal4 | x 0 to 5.41, y 119.7 to 120.3 |
+| inn | 5 V | input | tied to out for the buffer | left | metal4 | x 0 to 10.3, y 149.7 to 150.3 |
+| out | 5 V | output | buffer output | right | metal3 | x 539.78 to 548, y 22.13 to 54.13 |
+| iref | 5 V | input | 10 uA sunk into the bias tree's diode-connected NMOS | right | metal4 | x 391.88 to 548, y 89.95 to 90.45 |
+| vdd_logic | 1.8 V | supply | test interface supply, 1.62 to 1.98 V, may be absent | top | metal4 | x 239.7 to 240.3, y 256.19 to 264 |
+| n_off | 1.8 V | input | turns off the NMOS pair (PMOS-only mode), from the test-mode register | top | metal4 | x 231.33 to 231.93, y 242.29 to 264 |
+| p_off | 1.8 V | input | turns off the PMOS pair (NMOS-only mode), from the test-mode register | top | metal4 | x 273.33 to 273.93, y 242.29 to 264 |
+| bias_monitor | 1.8 V | input | connects the bias monitor to ibias_out | top | metal4 | x 315.33 to 315.93, y 242.29 to 264 |
+| ibias_out | 5 V | output | sinks a 10 uA copy of the bias current while bias_monitor is high, open otherwise | top | metal4 | x 407.53 to 408.13, y 249.29 to 264 |
+
+The macro is 548 um wide and 264 um high (0.145 mm2), with its origin at the lower left corner. The pin shapes
+are those of `lef/courail.lef`, which `make layout` writes from the layout (Magic's `lef write` with every other
+shape as an obstruction). The metal4 pins on the top edge run under the metal5 vdd strap and reach the edge,
+so a router takes them on metal4 from outside the macro.
 
 ## Operating conditions
 

@@ -115,14 +115,16 @@ proc trunk {x y0 y1 straps} {
     }
 }
 
-proc tap {kind x0 y0 x1 y1} {
+# diffusion and contact layers of a p-tap or an n-tap
+proc tap_layers {kind} {
     if {$kind eq "p"} {
-        set diffusion mvpsd
-        set contact mvpsc
-    } else {
-        set diffusion mvnsd
-        set contact mvnsc
+        return {mvpsd mvpsc}
     }
+    return {mvnsd mvnsc}
+}
+
+proc tap {kind x0 y0 x1 y1} {
+    lassign [tap_layers $kind] diffusion contact
     rect $diffusion $x0 $y0 $x1 $y1
     rect li [expr {$x0 + 0.17}] [expr {$y0 + 0.17}] [expr {$x1 - 0.17}] [expr {$y1 - 0.17}]
     rect $contact [expr {$x0 + 0.25}] [expr {$y0 + 0.25}] [expr {$x1 - 0.25}] [expr {$y1 - 0.25}]
@@ -139,13 +141,7 @@ proc tap_ring {kind x0 y0 x1 y1 width} {
 
 # a tap column 0.41 um wide centred on x, from the tap strip it grows out of up to y1
 proc tap_column {kind x y0 y1} {
-    if {$kind eq "p"} {
-        set diffusion mvpsd
-        set contact mvpsc
-    } else {
-        set diffusion mvnsd
-        set contact mvnsc
-    }
+    lassign [tap_layers $kind] diffusion contact
     rect $diffusion [expr {$x - 0.205}] $y0 [expr {$x + 0.205}] $y1
     rect li [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
     rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.3}] [expr {$x + 0.085}] [expr {$y1 - 0.3}]

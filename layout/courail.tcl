@@ -76,17 +76,22 @@ proc land {instance layer x y} {
     return [list $mx $my]
 }
 
+# metal4 to metal5 at a point
+proc via45 {x y} {
+    rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
+}
+
 # the same stack taken on to metal5, for a strap that must cross metal4
 proc land5 {instance layer x y} {
     lassign [land $instance $layer $x $y] mx my
-    rect metal4 [expr {$mx - 0.59}] [expr {$my - 0.59}] [expr {$mx + 0.59}] [expr {$my + 0.59}]
-    rect via4 [expr {$mx - 0.59}] [expr {$my - 0.59}] [expr {$mx + 0.59}] [expr {$my + 0.59}]
-    rect metal5 [expr {$mx - 0.8}] [expr {$my - 0.8}] [expr {$mx + 0.8}] [expr {$my + 0.8}]
+    via45 $mx $my
     return [list $mx $my]
 }
 
-# A strap is a named straight line of metal4 (signals) or metal5 (supplies) between two points in the macro, one
-# coordinate shared, drawn width wide about the line and half a width past each end.
+# A strap is a named straight line between two points in the macro, one coordinate shared, drawn width wide about
+# the line and half a width past each end: metal4 for a signal, metal5 for a supply or a signal that crosses metal4.
 proc strap {name layer width from to} {
     lassign $from x0 y0
     lassign $to x1 y1
@@ -96,7 +101,6 @@ proc strap {name layer width from to} {
     set half [expr {$width/2.0}]
     rect $layer [expr {min($x0, $x1) - $half}] [expr {min($y0, $y1) - $half}] \
         [expr {max($x0, $x1) + $half}] [expr {max($y0, $y1) + $half}]
-    set ::straps($name) [list $layer $from $to]
 }
 
 proc y_of {instance y} {
@@ -106,16 +110,9 @@ proc leaf_y {instance macro_y} {
     return [expr {$macro_y - [lindex $::placed($instance) 1]}]
 }
 
-# Outline of the macro, its supply straps along the bottom (vss) and top (vdd) edges
+# macro outline
 set macro_right 548.0
 set macro_top 264.0
-
-# metal4 to metal5 at a point
-proc via45 {x y} {
-    rect metal4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect via4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
-    rect metal5 [expr {$x - 0.8}] [expr {$y - 0.8}] [expr {$x + 0.8}] [expr {$y + 0.8}]
-}
 
 # a leaf's metal1 ring taken up to a metal5 pad, with two cuts a via level; returns the point in the macro
 proc ring_tap {instance x y} {
@@ -328,7 +325,6 @@ proc metal2_tie {name from_instance from_x to_instance to_x to_y} {
     lassign [at $from_instance $from_x [leaf_y $from_instance $ty]] fx
     rect metal2 [expr {min($fx, $tx) - 0.3}] [expr {$ty - 0.3}] [expr {max($fx, $tx) + 0.3}] [expr {$ty + 0.3}]
     rect via1 [expr {$fx - 0.13}] [expr {$ty - 0.13}] [expr {$fx + 0.13}] [expr {$ty + 0.13}]
-    set ::straps($name) [list metal2 [list $fx $ty] [list $tx $ty]]
 }
 metal2_tie vdd_bias_tree xsum 85.32 xbias 1.75 99.20
 metal2_tie vss_bias_tree xab 28.20 xbias 0.50 37.30
@@ -338,7 +334,6 @@ metal2_tie vss_bias_tree xab 28.20 xbias 0.50 37.30
 # of the channel and runs in on metal2.
 proc lane {name x from to} {
     rect metal3 [expr {$x - 0.25}] [expr {min($from, $to) - 0.3}] [expr {$x + 0.25}] [expr {max($from, $to) + 0.3}]
-    set ::straps($name) [list metal3 [list $x $from] [list $x $to]]
 }
 proc via2_pad {x y} {
     rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
@@ -354,7 +349,6 @@ proc metal2_run {name from to} {
     lassign $from x0 y
     lassign $to x1
     rect metal2 [expr {min($x0, $x1) - 0.3}] [expr {$y - 0.3}] [expr {max($x0, $x1) + 0.3}] [expr {$y + 0.3}]
-    set ::straps($name) [list metal2 $from $to]
 }
 
 set row_a [y_of xls_p 2.70]
@@ -501,16 +495,8 @@ strap vss_pairs metal5 1.6 [list [lindex $p(in_p.vss) 0] 3.0] $p(in_n.vss)
 strap vdd_input_p metal5 1.6 $p(in_p.vdd) [list [lindex $p(in_p.vdd) 0] [expr {$macro_top - 3.0}]]
 
 # class_ab takes its supplies from the summing stage's rings beside it
-lassign [at xsum 87.82 78.60] sum_vss_x class_vss_y
-lassign [at xab 8.30 0.50] class_vss_x class_vss_y
-rect metal2 [expr {$sum_vss_x - 0.3}] [expr {$class_vss_y - 0.3}] $class_vss_x [expr {$class_vss_y + 0.3}]
-rect via1 [expr {$sum_vss_x - 0.13}] [expr {$class_vss_y - 0.13}] [expr {$sum_vss_x + 0.13}] [expr {$class_vss_y + 0.13}]
-set ::straps(vss_class_ab) [list metal2 [list $sum_vss_x $class_vss_y] [list $class_vss_x $class_vss_y]]
-lassign [at xab 8.30 88.00] class_vdd_x class_vdd_y
-lassign [at xsum 85.32 [leaf_y xsum $class_vdd_y]] sum_vdd_x
-rect metal2 [expr {$sum_vdd_x - 0.3}] [expr {$class_vdd_y - 0.3}] $class_vdd_x [expr {$class_vdd_y + 0.3}]
-rect via1 [expr {$sum_vdd_x - 0.13}] [expr {$class_vdd_y - 0.13}] [expr {$sum_vdd_x + 0.13}] [expr {$class_vdd_y + 0.13}]
-set ::straps(vdd_class_ab) [list metal2 [list $sum_vdd_x $class_vdd_y] [list $class_vdd_x $class_vdd_y]]
+metal2_tie vss_class_ab xsum 87.82 xab 8.30 0.50
+metal2_tie vdd_class_ab xsum 85.32 xab 8.30 88.00
 
 # Ports, labelled where each reaches the macro's edge
 label_at vdd metal5 [expr {$out_supply_x - $supply_pin_half}] [expr {$macro_top - 6.0}] \

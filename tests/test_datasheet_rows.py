@@ -75,3 +75,19 @@ def test_wrong_columns(tmp_path):
     lines[0] = "row,where,value"
     with pytest.raises(rows.RowError, match="columns"):
         table_lines(tmp_path, lines)
+
+
+LEAVES = ["bias_tree", "input_n", "input_p", "summing_stage", "class_ab", "output_stage", "level_shifter",
+          "mode_switches"]
+LOOP = {"loop": {"deck": "benches/loop.sp"}}
+
+
+@pytest.mark.parametrize("layouts, leaves, said", [
+    (set(LEAVES), LEAVES, "every leaf extracted, wiring between blocks estimated"),
+    ({"input_n", "input_p", "summing_stage"}, LEAVES, "core extracted, other blocks schematic"),
+    (set(), LEAVES, "schematic"),
+    ({"courail"}, ["courail"], "extracted macro"),
+])
+def test_source_of_a_whole_amplifier_row(layouts, leaves, said):
+    assert rows.source({"figure": "loop.ugbw_mhz"}, LOOP, layouts, leaves) == said
+

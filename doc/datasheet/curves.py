@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves, core extracted, other blocks schematic (make datasheet-curves)."""
+"""Datasheet curves on the models configuration, at typical and the worst corners (make datasheet-curves)."""
 
 import subprocess
 import sys

@@ -14,7 +14,7 @@ END = "<!-- end of rows -->"
 
 # where a row's figure comes from, by its bench
 SOURCES = {
-    "model": "model against transistors, core extracted, other blocks schematic",
+    "model": "model against transistors, every leaf extracted",
     "register_bench": "RTL in Icarus",
     "register_reset": "RTL in Icarus",
     "register_flow": "routed register, OpenROAD",
@@ -105,8 +105,10 @@ def source(row, benches, layouts, leaves):
         return "extracted layout" if row["cell"] in layouts else "schematic"
     deck = benches[bench].get("deck", "")
     if deck and re.search(r"(?m)^\.include build/netlist/courail_(estimated|output_sense)\.spice$", (ROOT / deck).read_text()):
+        if "courail" in leaves and "courail" in layouts:
+            return "extracted macro"
         if layouts >= set(leaves):
-            return "extracted layout"
+            return "every leaf extracted, wiring between blocks estimated"
         return "core extracted, other blocks schematic" if layouts else "schematic"
     drawn = [leaf for leaf in leaves if leaf in layouts and re.search(rf"\b{leaf}\b", (ROOT / deck).read_text())]
     return "extracted layout" if drawn else "schematic"

@@ -109,19 +109,28 @@ datasheet-rows:
 	python3 doc/datasheet/rows.py --run "$(RUN)" \
 	  $(foreach config,$(CONFIGS),$(config)=build/signoff/$(basename $(notdir $(config)))/spec/values.csv)
 
+# Every configuration and the bench tests run at once, each to its own log, since the amplifier's configuration
+# alone nearly fills the 30 minutes that CI may take and the others would leave cores idle after it. The logs are
+# printed in order afterwards, each with the configuration's wall time and its planted faults' share.
 test: netlist layout logic model
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); status=0; rm -rf build/test; mkdir -p build/test; \
 	for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  begin=$$(date +%s); \
-	  signoff run $$config || status=1; \
 	  name=$$(basename $$config .toml); \
-	  faults=$$($(PYTHON_TIME) build/signoff/$$name/report.json); \
-	  echo "$$name: $$(( $$(date +%s) - begin )) s, of which the planted faults $$faults"; \
+	  ( begin=$$(date +%s); signoff run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status; \
+	    echo $$(( $$(date +%s) - begin )) > build/test/$$name.seconds ) & \
+	done; \
+	( $(PYTEST) -q tests > build/test/pytest.log 2>&1; echo $$? > build/test/pytest.status ) & \
+	wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  test "$$(cat build/test/$$name.status)" = 0 || status=1; \
+	  faults=$$($(PYTHON_TIME) build/signoff/$$name/report.json) || status=1; \
+	  echo "$$name: $$(cat build/test/$$name.seconds) s, of which the planted faults $$faults"; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; \
-	echo "== bench measurement tests"; \
-	$(PYTEST) -q tests || status=1; \
+	echo "== bench measurement tests"; cat build/test/pytest.log; \
+	test "$$(cat build/test/pytest.status)" = 0 || status=1; \
 	echo "wall time $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 

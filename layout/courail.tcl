@@ -64,11 +64,11 @@ proc leaf_rect {instance layer x0 y0 x1 y1} {
 proc land {instance layer x y} {
     lassign [at $instance $x $y] mx my
     if {$layer eq "metal1"} {
-        rect via1 [expr {$mx - 0.13}] [expr {$my - 0.13}] [expr {$mx + 0.13}] [expr {$my + 0.13}]
-        rect metal2 [expr {$mx - 0.3}] [expr {$my - 0.3}] [expr {$mx + 0.3}] [expr {$my + 0.3}]
-    }
-    if {$layer eq "metal1" || $layer eq "metal2"} {
+        stack $mx $my
+    } elseif {$layer eq "metal2"} {
         via2_at $mx $my
+    }
+    if {$layer ne "metal3"} {
         rect metal3 [expr {$mx - 0.3}] [expr {$my - 0.3}] [expr {$mx + 0.3}] [expr {$my + 0.3}]
     }
     rect via3 [expr {$mx - 0.16}] [expr {$my - 0.16}] [expr {$mx + 0.16}] [expr {$my + 0.16}]
@@ -91,7 +91,8 @@ proc land5 {instance layer x y} {
 }
 
 # A strap is a named straight line between two points in the macro, one coordinate shared, drawn width wide about
-# the line and half a width past each end: metal4 for a signal, metal5 for a supply or a signal that crosses metal4.
+# the line and half a width past each end: metal4 for a signal, metal5 for a supply or a signal that crosses metal4,
+# metal2 in the test path's channel.
 proc strap {name layer width from to} {
     lassign $from x0 y0
     lassign $to x1 y1
@@ -345,12 +346,6 @@ proc via35 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     via45 $x $y
 }
-proc metal2_run {name from to} {
-    lassign $from x0 y
-    lassign $to x1
-    rect metal2 [expr {min($x0, $x1) - 0.3}] [expr {$y - 0.3}] [expr {max($x0, $x1) + 0.3}] [expr {$y + 0.3}]
-}
-
 set row_a [y_of xls_p 2.70]
 set row_b 240.30
 set row_c [y_of xls_p 14.50]
@@ -373,13 +368,13 @@ foreach {net lane_x source_y input_y} [list \
     set to_y [y_of xmode $input_y]
     lane ${net}_lane $lane_x $source_y $to_y
     via2_pad $lane_x $to_y
-    metal2_run ${net}_in [list $lane_x $to_y] [list $mode_x $to_y]
+    strap ${net}_in metal2 0.6 [list $lane_x $to_y] [list $mode_x $to_y]
     set lane_top($net) [list $lane_x $source_y]
 }
 foreach net {monitor_h monitor_hb} {
     lassign $lane_top($net) lane_x source_y
     via2_pad $lane_x $source_y
-    metal2_run ${net}_out [list $ls_m_edge $source_y] $lane_top($net)
+    strap ${net}_out metal2 0.6 [list $ls_m_edge $source_y] $lane_top($net)
 }
 foreach net {n_off_hb p_off_hb n_off_h p_off_h} {
     via35 {*}$lane_top($net)
@@ -422,17 +417,17 @@ foreach {instance x} {xls_n 32.485 xls_p 32.485 xls_m 32.485 xmode 2.50} {
 set test_vss_y [expr {$test_bottom - 1.2}]
 foreach {instance x} {xls_n 0.50 xls_p 0.50 xls_m 0.50 xmode 0.50} {
     lassign [at $instance $x 0.30] trunk_x trunk_bottom
-    rect metal3 [expr {$trunk_x - 0.3}] [expr {$test_vss_y - 0.3}] [expr {$trunk_x + 0.3}] [expr {$trunk_bottom + 0.5}]
+    rect metal3 [expr {$trunk_x - 0.3}] [expr {$test_vss_y - 0.3}] [expr {$trunk_x + 0.3}] \
+        [expr {$trunk_bottom + 0.5}]
     via2_pad $trunk_x $test_vss_y
     lappend test_vss_trunks $trunk_x
 }
-metal2_run vss_test_path [list [lindex $test_vss_trunks 0] $test_vss_y] [list [lindex $test_vss_trunks end] $test_vss_y]
+strap vss_test_path metal2 0.6 [list [lindex $test_vss_trunks 0] $test_vss_y] \
+    [list [lindex $test_vss_trunks end] $test_vss_y]
 lassign [at xsum 6.00 182.42] test_vss_drop_x sum_ring_top
 via2_pad $test_vss_drop_x $test_vss_y
 lane vss_test_path_down $test_vss_drop_x $test_vss_y $sum_ring_top
-rect metal2 [expr {$test_vss_drop_x - 0.3}] [expr {$sum_ring_top - 0.3}] [expr {$test_vss_drop_x + 0.3}] [expr {$sum_ring_top + 0.3}]
-via2_at $test_vss_drop_x $sum_ring_top
-rect via1 [expr {$test_vss_drop_x - 0.13}] [expr {$sum_ring_top - 0.13}] [expr {$test_vss_drop_x + 0.13}] [expr {$sum_ring_top + 0.13}]
+stack $test_vss_drop_x $sum_ring_top
 
 # ibias_out up to its pin
 strap ibias_out_pin metal4 0.6 $p(mode.ibias_out) [up_to $p(mode.ibias_out) [expr {$macro_top - 0.3}]]

@@ -10,8 +10,8 @@ C {devices/iopin.sym} -900 -560 0 0 {name=p3 lab=vdd_logic}
 C {devices/ipin.sym} -900 -540 0 0 {name=p4 lab=in}
 C {devices/opin.sym} -900 -520 0 0 {name=p5 lab=out}
 C {devices/opin.sym} -900 -500 0 0 {name=p6 lab=out_b}
-T {1.8 V to 5 V level shifter, rests at out low without vdd_logic} -900 -760 0 0 0.3 0.3 {}
-T {The leaker makes the latch monostable without vdd_logic, so a test mode ends when vdd_logic is lost. Its gate sits on vdd_logic to keep its current small while a test mode is held.} -900 -720 0 0 0.2 0.2 {}
+T {1.8 V to 5 V level shifter, rests at out low without vdd_logic while in is low} -900 -760 0 0 0.3 0.3 {}
+T {The leaker makes the latch monostable without vdd_logic while in is low, so a test mode ends when vdd_logic and in fall together. Its gate sits on vdd_logic to keep its current small while a test mode is held.} -900 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} -500 -100 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -480 -130 2 0 {name=l1 lab=vdd_logic}
 C {devices/lab_pin.sym} -480 -70 2 0 {name=l2 lab=in_b}

@@ -34,7 +34,7 @@ folding nodes compensate the loop.
 | inn | 5 V | input | tied to out for the buffer | left | metal4 | x 0 to 10.3, y 149.7 to 150.3 |
 | out | 5 V | output | buffer output | right | metal3 | x 539.78 to 548, y 22.13 to 54.13 |
 | iref | 5 V | input | 10 uA sunk into the bias tree's diode-connected NMOS | right | metal4 | x 391.88 to 548, y 89.95 to 90.45 |
-| vdd_logic | 1.8 V | supply | test interface supply, 1.62 to 1.98 V, may be absent | top | metal4 | x 239.7 to 240.3, y 256.19 to 264 |
+| vdd_logic | 1.8 V | supply | test interface supply, 1.62 to 1.98 V, may be absent while n_off, p_off and bias_monitor are low | top | metal4 | x 239.7 to 240.3, y 256.19 to 264 |
 | n_off | 1.8 V | input | turns off the NMOS pair (PMOS-only mode), from the test-mode register | top | metal4 | x 231.33 to 231.93, y 242.29 to 264 |
 | p_off | 1.8 V | input | turns off the PMOS pair (NMOS-only mode), from the test-mode register | top | metal4 | x 273.33 to 273.93, y 242.29 to 264 |
 | bias_monitor | 1.8 V | input | connects the bias monitor to ibias_out | top | metal4 | x 315.33 to 315.93, y 242.29 to 264 |
@@ -50,7 +50,7 @@ so a router takes them on metal4 from outside the macro.
 | Quantity | Range |
 |---|---|
 | Supply vdd | 4.5 to 5.5 V |
-| Test interface supply vdd_logic | 1.62 to 1.98 V, or absent |
+| Test interface supply vdd_logic | 1.62 to 1.98 V, or absent, with n_off, p_off and bias_monitor low |
 | Junction temperature | -40 to 125 C |
 | Reference current | 10 uA into iref |
 | Load | 20 pF in parallel with 10 kOhm to vdd/2 |
@@ -129,7 +129,7 @@ CI found short (`signoff/pending`).
 | Change of the working pair's tail current in a test mode, input at mid-supply | at most 5 | % | 0.06396 to 0.08476 | 0.1081 | fast temp=125 | 4.892 | every leaf extracted, wiring between blocks estimated |
 | Output error in either test mode, input at mid-supply | at most 10 | mV | 0.2619 to 0.4498 | 0.5121 | fast temp=125 | 9.488 | every leaf extracted, wiring between blocks estimated |
 | Current sunk at ibias_out held at 1.5 V, bias_monitor high | at least 8, at most 12 | uA | 9.686 to 9.727 | 9.578 | fast temp=-40 | 1.578 | every leaf extracted, wiring between blocks estimated |
-| Current at ibias_out with bias_monitor low or vdd_logic absent | at most 10 | nA | 0.001994 to 0.8401 | 1.68 | fast temp=125 | 8.32 | every leaf extracted, wiring between blocks estimated |
+| Current at ibias_out with bias_monitor low, vdd_logic present or absent | at most 10 | nA | 0.001994 to 0.8401 | 1.68 | fast temp=125 | 8.32 | every leaf extracted, wiring between blocks estimated |
 | Level shifter, in rising to out rising, 1 kOhm source from vdd_logic | at most 100 | ns | 6.6 to 10 | 12.8 | slow temp=125 | 87.2 | extracted layout |
 | Level shifter, in falling to out falling | at most 100 | ns | 0.8 to 0.9 | 1.4 | slow temp=-40 | 98.6 | extracted layout |
 | Level shifter out after vdd powers up with in low | at most 0.1 | V | 2.716e-09 to 5.34e-09 | 5.665e-09 | slow temp=125 | 0.1 | extracted layout |
@@ -218,8 +218,9 @@ DC error of the 30 mismatch samples over the input ramp, and their error spans a
 
 ## Test modes
 
-A test mode is asserted only while vdd_logic is present and the register drives its input high. Each level
-shifter rests in the normal-mode state, so with vdd_logic absent the part stays in normal mode.
+A test mode is asserted while its input is high. A high input asserts its mode even with vdd_logic absent, so
+n_off, p_off and bias_monitor must be low whenever vdd_logic is absent. With vdd_logic absent and the inputs low,
+each level shifter rests in the normal-mode state.
 
 | Mode | n_off | p_off | bias_monitor | Effect |
 |---|---|---|---|---|

@@ -118,10 +118,12 @@ summing sources drawn with a quarter of their fingers (low step overshoot) and a
 either order (register bench). The circuit faults in drawn blocks patch the schematic and the layout alike. The
 open reference diode also fails bias_tree's own row, input_n's shorted resistors and a CCn unit tabbed to
 fold_top_b fail LVS in those blocks' configurations, and a strap left out of the macro's assembly fails the
-macro's LVS. The whole of `.ci/run` took 1496 s on a clean clone with an empty HOME, with every configuration and
-the bench tests running at once (`make test`'s wall time 1450 s). `signoff/pending` lists what is not met or not
-built: the bias tree's NMOS mirror, drawn at its schematic widths instead of in unit devices
-(`doc/notes/bias-mirror-unit-width.md`), the folding nodes' margin with mismatch, and the chopped mode.
+macro's LVS. The whole of `.ci/run` of run 12 took 1496 s on a clean clone with an empty HOME, with every
+configuration and the bench tests running at once (`make test`'s wall time 1450 s). On a machine about 1.6 times
+slower, the same commit's `make test` took 2468 s, over 30 minutes (note on CI time with every leaf drawn).
+`signoff/pending` lists what is not met or not built: the bias tree's NMOS mirror, drawn at its schematic widths
+instead of in unit devices (`doc/notes/bias-mirror-unit-width.md`), the folding nodes' margin with mismatch, a CI
+deck on the compiled model for each mode's step, offset and noise, and the chopped mode.
 
 The Verilog-A model `model/courail.va` is set at each corner from block simulations by the model bench, and
 its unity-gain bandwidth at mid-supply is within 5.6 % of the transistors' at every corner and temperature

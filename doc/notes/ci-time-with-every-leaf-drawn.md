@@ -18,3 +18,13 @@ figures by up to 0.03 us, so the 20 ns step stays.
 
 Runs: ngspice on copies of run decks of the clean-clone run (typical, 125 C, input 0.5 V below vdd), and run 12
 (`.ci/run` on a clean clone of commit e99523d), 2026-12-24.
+
+## Seen again on a slower machine
+On 2026-12-24, later, `.ci/run` on clean clones of e99523d and of b755c46 (a change to documents only) passed
+with `make test`'s wall time at 2468 s and 2599 s, over the 30 minutes. The same start-up deck as above (typical,
+125 C, input 0.5 V below vdd) took 178 s alone on that idle machine, and 174 s with ngspice held to one thread,
+against 108 s before, so the machine was about 1.6 times slower and the time is not from the change. The start-up
+bench's 72 runs still make most of the amplifier's time. Not mended: a cut in its run count or step would move
+what the rows measure.
+
+Runs: the two `.ci/run` above and ngspice on a copy of the b755c46 run's deck, 2026-12-24.
